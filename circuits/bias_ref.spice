@@ -46,6 +46,9 @@ xn5   pgate  start  gnd    gnd   sg13_hv_nmos w=2u   l=1u  ng=1
 * bypass
 xc2   nbias  gnd    cap_cmim w=10u l=10u
 
+* servo compensation
+xc3   drive  gnd    cap_cmim w=14u l=14u    ; 0.3 pF, dominant pole of the Vgs/R servo
+
 * wire loads
 xcw1  ngate  gnd    cparasitic c=5f
 xcw2  pgate  gnd    cparasitic c=5f

@@ -12,6 +12,14 @@ ON_PHASE  = (250e-9, 300e-9)
 OFF_PHASE = (550e-9, 600e-9)
 
 
+def imbalance(current_a, current_b):
+    """Difference of the cell currents, A less B, as a share of their mean."""
+    mean = (current_a + current_b) / 2
+    if mean <= 0:
+        raise MeasureError("cell currents of zero or less have no imbalance")
+    return 100 * (current_a - current_b) / mean
+
+
 def measure(folder):
     path = folder / "dcpower.dat"
     table = read_table(path)
@@ -26,6 +34,8 @@ def measure(folder):
     figure("pdc_mw", window_mean(time, power, *ON_PHASE) * 1e3)
     figure("ic_a_ma", window_mean(time, ic_a, *ON_PHASE) * 1e3)
     figure("ic_b_ma", window_mean(time, ic_b, *ON_PHASE) * 1e3)
+    figure("ic_imbalance_pct", imbalance(window_mean(time, ic_a, *ON_PHASE),
+                                         window_mean(time, ic_b, *ON_PHASE)), 3)
     figure("poff_mw", window_mean(time, power, *OFF_PHASE) * 1e3)
     figure("ic_a_off_ua", window_mean(time, ic_a, *OFF_PHASE) * 1e6, 3)
     figure("ic_b_off_ua", window_mean(time, ic_b, *OFF_PHASE) * 1e6, 3)

@@ -181,3 +181,43 @@ def window_mean(time, values, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
     grid = np.linspace(start, stop, 2001)
     return float(np.mean(np.interp(grid, time, values)))
+
+
+# ----------------------------------------------------------------------------
+# Ringing of a kicked loop
+# ----------------------------------------------------------------------------
+
+RING_FLOOR = 1e-4
+
+
+def ring_ratio(time, values, kick, span, baseline=50e-9):
+    """Largest swing after a kick, and the share of it that swings back past the baseline."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    _finite("ring", time, values)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("ring: time and values differ in shape")
+    if not (time[0] <= kick - baseline and kick + span <= time[-1] + 1e-15):
+        raise MeasureError("ring: the kick and its span lie outside the record")
+
+    before = (time >= kick - baseline) & (time < kick)
+    after = (time >= kick) & (time <= kick + span)
+    if before.sum() < 5 or after.sum() < 20:
+        raise MeasureError("ring: too few points around the kick")
+    response = values[after] - values[before].mean()
+
+    peak = int(np.argmax(np.abs(response)))
+    swing = float(response[peak])
+    if swing == 0:
+        raise MeasureError("ring: the kick left no response")
+    back = float(np.max(-np.sign(swing) * response[peak:]))
+    return swing, max(back, 0.0) / abs(swing)
+
+
+def phase_margin_from_ring(ratio):
+    """Phase margin of the second-order loop whose successive peaks shrink by ratio."""
+    if not 0 <= ratio < 1:
+        raise MeasureError(f"ring: a ratio of {ratio:g} does not decay")
+    decrement = -np.log(max(ratio, RING_FLOOR))
+    zeta = decrement / np.sqrt(np.pi**2 + decrement**2)
+    return float(np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2))))
