@@ -1,5 +1,8 @@
 bias_loop bench, loop gain of the beta-helper mirror
 
+.include circuits/pa_core.spice
+.include circuits/input_match.spice
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -14,24 +17,25 @@ ren    en_src   en       1k
 * Blocks
 * ----------------------------------------------------------------------------
 
+* the whole core, as drawn, with its inductors, reference and match
+xmatch rfin     in_a     in_b     0        input_match
+xcore  in_a in_b out_a out_b common rfout en en nbias vcc 0  pa_core
+xind   out_a    out_b    common   vcc      output_inductors
 xref   nbias    vcc      0        bias_ref
-xmir   nbias    en       bias     vcc      0     bias_mirror
-
-* one whole cell as the mirror's load, with its 4 pF bias bypass
-xcell  rfin     bias     vcas     vcc      0     unit_cell
-xvcas  vcc      vcas     0        vcas_divider
 rin    rfin     0        50
+rout   rfout    0        50
 
 * ----------------------------------------------------------------------------
 * Loop injection
 * ----------------------------------------------------------------------------
 
-* The loop is broken across Qref's 6 kohm base resistor inside the mirror,
-* reached by its hierarchical node name. A current source across a resistor
-* is the Norton form of a voltage source in series with it, so ivolt stands
-* for a series source of rbase volts and the DC point is untouched.
-ivolt  bias     xmir.base  dc 0 ac 1
-icurr  0        bias       dc 0 ac 0
+* The loop of mirror A is broken across Qref's 6 kohm base resistor, between
+* the labelled nets bias_a and xmirra_base of the core. A current source
+* across a resistor is the Norton form of a voltage source in series with it,
+* so ivolt stands for a series source of rbase volts and the DC point is
+* untouched.
+ivolt  xcore.bias_a  xcore.xmirra.base  dc 0 ac 1
+icurr  0        xcore.bias_a      dc 0 ac 0
 
 .nodeset v(nbias)=1.05
 
@@ -44,26 +48,26 @@ set num_threads=1
 save all
 
 op
-let idrain = @q.xmir.xq.qnpn13g2[ic]
+let idrain = @q.xcore.xmirra.xq.qnpn13g2[ic]
 if idrain < 0.3m
   echo "Error: mirror reference current is $&idrain A, bias_ref did not start"
   quit 1
 end
 
 * base resistor at the corner, from its own drop and Qref's base current
-let rbase  = (v(bias) - v(xmir.base))/@q.xmir.xq.qnpn13g2[ib]
+let rbase  = (v(xcore.bias_a) - v(xcore.xmirra.base))/@q.xcore.xmirra.xq.qnpn13g2[ib]
 set rb = $&rbase
 echo "rbase_ohm = $&rbase"
 
 * voltage injection, Tv = -vy/vx with vx = vy + rbase
 ac dec 40 10k 20g
-let tv = -v(bias)/(v(bias) + $rb)
+let tv = -v(xcore.bias_a)/(v(xcore.bias_a) + $rb)
 
 * current injection, Ti = iz/ix - 1
 alter ivolt acmag=0
 alter icurr acmag=1
 ac dec 40 10k 20g
-let ix = (v(bias) - v(xmir.base))/$rb
+let ix = (v(xcore.bias_a) - v(xcore.xmirra.base))/$rb
 let ti = 1/ix - 1
 
 let tloop  = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
