@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# devices.py   layout helpers for the kit's PCells
+# ----------------------------------------------------------------------------
+
+import os
+
+import klayout.db as db
+
+# Every coordinate here is in dbu (1 nm); um() converts from microns.
+DBU = 0.001
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "pSD":       (14, 0),
+    "NWell":     (31, 0),
+    "Metal1":    (8, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# ----------------------------------------------------------------------------
+# Via rules
+# ----------------------------------------------------------------------------
+
+# name            size   space  enclosure  (um)
+VIA_RULES = {
+    "Via1":    (0.19, 0.29, 0.10),
+    "Via2":    (0.19, 0.29, 0.10),
+    "Via3":    (0.19, 0.29, 0.10),
+    "Via4":    (0.19, 0.29, 0.10),
+    "TopVia1": (0.42, 0.42, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50),
+}
+
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# Width a metal strap needs for every ten milliamps it carries
+STRAP_UM_PER_10MA = 2.0
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def box(x1, y1, x2, y2):
+    """A box from corners in um."""
+    return db.Box(um(x1), um(y1), um(x2), um(y2))
+
+
+# ----------------------------------------------------------------------------
+# Layout and cells
+# ----------------------------------------------------------------------------
+
+def new_layout():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = DBU
+    if db.Library.library_by_name("SG13_dev") is None:
+        raise RuntimeError("library SG13_dev is not loaded; run klayout with "
+                           "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+    return layout
+
+
+def layer(layout, name, text=False):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, 25 if text else datatype)
+
+
+def device(layout, name, **params):
+    """A PCell variant of SG13_dev with the schematic's parameters.
+
+    Lengths go in as strings ("2u"), counts as integers (Nx=10).
+    """
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise ValueError(f"no PCell {name} in SG13_dev")
+    return cell
+
+
+def fixed_cell(layout, name):
+    """A fixed cell from the kit's sg13g2_pr.gds, for a PCell the deck refuses."""
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
+                        "sg13g2_pr", "gds", "sg13g2_pr.gds")
+    source = db.Layout()
+    source.read(path)
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+def place(parent, child, x, y, rotation=0, mirror=False):
+    """Place child at (x, y) dbu; rotation in degrees, mirror about the x axis first."""
+    trans = db.Trans(rotation // 90, mirror, x, y)
+    return parent.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def shapes(instance, name):
+    """Merged boxes of an instance on a layer, in its parent's coordinates."""
+    layout = instance.cell.layout()
+    region = db.Region(layout.cell(instance.cell_index).begin_shapes_rec(layer(layout, name)))
+    region.transform(instance.trans)
+    return sorted((polygon.bbox() for polygon in region.merged().each()),
+                  key=lambda b: (b.bottom, b.left))
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def rect(cell, name, area):
+    cell.shapes(layer(cell.layout(), name)).insert(area)
+    return area
+
+
+def label(cell, text, name, x, y):
+    """A net label on a metal's text layer, which names the net under it."""
+    cell.shapes(layer(cell.layout(), name, text=True)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def via_array(cell, name, area):
+    """Fill area with cuts of one via layer, centred; area is the cut region plus enclosure."""
+    size, space, enclosure = (um(v) for v in VIA_RULES[name])
+    inner = area.enlarged(-enclosure, -enclosure)
+    if inner.width() < size or inner.height() < size:
+        raise ValueError(f"{name} does not fit in {area}")
+    pitch = size + space
+    columns = (inner.width() - size) // pitch + 1
+    rows = (inner.height() - size) // pitch + 1
+    x0 = inner.left + (inner.width() - (columns - 1) * pitch - size) // 2
+    y0 = inner.bottom + (inner.height() - (rows - 1) * pitch - size) // 2
+    target = cell.shapes(layer(cell.layout(), name))
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * pitch
+            y = y0 + row * pitch
+            target.insert(db.Box(x, y, x + size, y + size))
+
+
+def via_stack(cell, area, bottom, top):
+    """Metal on every level from bottom to top over area, with full via arrays between."""
+    low = METALS.index(bottom)
+    high = METALS.index(top)
+    if low > high:
+        low, high = high, low
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], area)
+    for level in range(low, high):
+        via_array(cell, VIAS[level], area)
+    return area
+
+
+def strap_width(current_ma):
+    """Metal1 or Metal2 strap width in dbu for a DC current."""
+    return um(max(0.5, STRAP_UM_PER_10MA * current_ma / 10.0))
+
+
+# ----------------------------------------------------------------------------
+# Substrate and well ties
+# ----------------------------------------------------------------------------
+
+def tap_row(cell, x, y, length, kind="ptap1", vertical=False, width=0.78):
+    """A row of ptap1 (substrate) or ntap1 (well) from (x, y) dbu; returns its Metal1 box.
+
+    An ntap1 is made at least 1 um wide, because a narrower one fails NBL.a.
+    """
+    if kind == "ntap1":
+        width = max(width, 1.0)
+    long_side = f"{length * DBU:.3f}u"
+    short_side = f"{width:.3f}u"
+    if vertical:
+        tap = device(cell.layout(), kind, w=short_side, l=long_side)
+    else:
+        tap = device(cell.layout(), kind, w=long_side, l=short_side)
+    instance = place(cell, tap, x, y)
+    return shapes(instance, "Metal1")[0]
