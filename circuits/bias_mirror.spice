@@ -37,13 +37,5 @@ xcc   ref    gnd    cap_cmim w=18u l=18u    ; 0.5 pF, phase margin at ff_cold wa
 * pull-down
 xrpd  bias   gnd    gnd          rppd w=0.5u l=98u
 
-* wire loads
-xcw1  prog   gnd    cparasitic c=5f
-xcw2  ref    gnd    cparasitic c=5f
-xcw3  mid    gnd    cparasitic c=5f
-xcw4  base   gnd    cparasitic c=5f
-xcw5  emit   gnd    cparasitic c=5f
-xcw6  sw1    gnd    cparasitic c=5f
-xcw7  sw2    gnd    cparasitic c=5f
 
 .ends bias_mirror

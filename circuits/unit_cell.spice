@@ -41,12 +41,5 @@ xcd    damp  gnd    cap_cmim  w=5.75u l=5.75u    ; 50 fF, costs 0.3 dB at 5 GHz
 xcb1   vcas  gnd    cap_cmim  w=28u l=28u        ; 2.36 pF together, 2.1 pF at the low cap corner
 xcb2   vcas  gnd    cap_cmim  w=28u l=28u
 
-* wire loads
-xcw1   mid   gnd  cparasitic  c=25f
-xcw2   base1 gnd  cparasitic  c=15f
-xcw3   base2 gnd  cparasitic  c=15f
-xcw4   emit1 gnd  cparasitic  c=10f
-xcw5   emit2 gnd  cparasitic  c=10f
-xcw6   damp  gnd  cparasitic  c=5f
 
 .ends unit_cell

@@ -56,6 +56,11 @@ def um(value):
     return int(round(value / DBU))
 
 
+def snap(value, grid=5):
+    """Round dbu up to the 5 nm drawing grid."""
+    return -(-value // grid) * grid
+
+
 def box(x1, y1, x2, y2):
     """A box from corners in um."""
     return db.Box(um(x1), um(y1), um(x2), um(y2))
@@ -140,14 +145,20 @@ def via_array(cell, name, area):
     pitch = size + space
     columns = (inner.width() - size) // pitch + 1
     rows = (inner.height() - size) // pitch + 1
-    x0 = inner.left + (inner.width() - (columns - 1) * pitch - size) // 2
-    y0 = inner.bottom + (inner.height() - (rows - 1) * pitch - size) // 2
+    x0 = snap(inner.left + (inner.width() - (columns - 1) * pitch - size) // 2)
+    y0 = snap(inner.bottom + (inner.height() - (rows - 1) * pitch - size) // 2)
     target = cell.shapes(layer(cell.layout(), name))
+
+    # Cuts that would crowd an earlier array are left out, so stacks may overlap.
+    existing = db.Region(target).sized(space - 1)
+    cuts = db.Region()
     for column in range(columns):
         for row in range(rows):
             x = x0 + column * pitch
             y = y0 + row * pitch
-            target.insert(db.Box(x, y, x + size, y + size))
+            cuts.insert(db.Box(x, y, x + size, y + size))
+    for polygon in cuts.not_interacting(existing).each():
+        target.insert(polygon)
 
 
 def via_stack(cell, area, bottom, top):
