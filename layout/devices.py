@@ -15,6 +15,7 @@ LAYERS = {
     "Cont":      (6, 0),
     "pSD":       (14, 0),
     "NWell":     (31, 0),
+    "ThickGateOx": (44, 0),
     "Metal1":    (8, 0),
     "Via1":      (19, 0),
     "Metal2":    (10, 0),
@@ -198,3 +199,88 @@ def tap_row(cell, x, y, length, kind="ptap1", vertical=False, width=0.78):
         tap = device(cell.layout(), kind, w=long_side, l=short_side)
     instance = place(cell, tap, x, y)
     return shapes(instance, "Metal1")[0]
+
+
+# ----------------------------------------------------------------------------
+# Wired MOS
+# ----------------------------------------------------------------------------
+
+# The kit's MOS PCells leave every finger apart. mos() joins them: a poly gate
+# bar with a Metal1 bar over it above the channel, the source strips down to
+# a Metal1 bus below, and the drain strips up on Metal2 to a bus above the
+# gate bar. Gate tabs stick out beyond both ends of the active.
+GATE_BAR = (0.25, 0.61)     # contact row of the poly bar above the active top
+GATE_M1  = (0.28, 0.58)
+TAB      = (0.28, 0.95)     # gate tab rows, 0.4 to 1.3 um beyond the active
+DRAIN    = (1.25, 1.75)     # Metal2 drain bus above the active top
+SOURCE   = (-1.3, -0.8)     # Metal1 source bus below the active
+
+
+def mos(cell, kind, x, y, w, l, ng, thick=False):
+    """Place a MOS PCell at (x, y) dbu and wire its fingers; returns its terminals.
+
+    w is the total width in um. The result maps "gate_left", "gate_right"
+    (Metal1 tabs), "source" (Metal1 bus), "drain" (Metal2 bus) and "active"
+    to boxes in the parent's dbu.
+    """
+    layout = cell.layout()
+    pcell = device(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    instance = place(cell, pcell, x, y)
+    active = shapes(instance, "Activ")[0]
+    strips = sorted(shapes(instance, "Metal1"), key=lambda b: b.left)
+    polys = sorted(shapes(instance, "GatPoly"), key=lambda b: b.left)
+    if len(strips) != ng + 1 or len(polys) != ng:
+        raise RuntimeError(f"{kind} ng={ng}: {len(strips)} strips, {len(polys)} fingers")
+    top = active.top
+
+    def rows(span):
+        return top + um(span[0]), top + um(span[1])
+
+    # gate bar
+    bar_low, bar_high = rows(GATE_BAR)
+    rect(cell, "GatPoly", db.Box(polys[0].left, top + um(0.18), polys[-1].right, bar_high))
+    cut = um(0.16)
+    pitch = um(0.36)
+    cut_y = (bar_low + bar_high - cut) // 2
+    count = (polys[-1].right - polys[0].left - um(0.14)) // pitch
+    start = snap(polys[0].left + (polys[-1].right - polys[0].left - (count - 1) * pitch - cut) // 2)
+    for index in range(count):
+        rect(cell, "Cont", db.Box(start + index * pitch, cut_y, start + index * pitch + cut, cut_y + cut))
+    m1_low, m1_high = rows(GATE_M1)
+    tab_low, tab_high = rows(TAB)
+    rect(cell, "Metal1", db.Box(active.left - um(1.3), m1_low, active.right + um(1.3), m1_high))
+    gate_left = rect(cell, "Metal1", db.Box(active.left - um(1.3), tab_low, active.left - um(0.4), tab_high))
+    gate_right = rect(cell, "Metal1", db.Box(active.right + um(0.4), tab_low, active.right + um(1.3), tab_high))
+
+    # sources down to the bus
+    sources = strips[0::2]
+    source_low = active.bottom + um(SOURCE[0])
+    source_high = active.bottom + um(SOURCE[1])
+    for strip in sources:
+        rect(cell, "Metal1", db.Box(strip.left, source_low, strip.right, active.bottom))
+    source = rect(cell, "Metal1", db.Box(sources[0].left, source_low, sources[-1].right, source_high))
+
+    # drains up to the Metal2 bus
+    drains = strips[1::2]
+    drain_low, drain_high = rows(DRAIN)
+    size = um(0.19)
+    via_pitch = um(0.48)
+    for strip in drains:
+        wide = db.Box(strip.left - um(0.05), strip.bottom, strip.right + um(0.05), strip.top)
+        rect(cell, "Metal1", wide)
+        rect(cell, "Metal2", db.Box(wide.left, wide.bottom, wide.right, drain_high))
+        cut_x = snap(strip.center().x - size // 2)
+        vias = (wide.height() - um(0.2) - size) // via_pitch + 1
+        for index in range(vias):
+            y0 = snap(wide.bottom + um(0.1) + index * via_pitch)
+            rect(cell, "Via1", db.Box(cut_x, y0, cut_x + size, y0 + size))
+    drain = rect(cell, "Metal2", db.Box(drains[0].left - um(0.05), drain_low,
+                                         drains[-1].right + um(0.05), drain_high))
+
+    # thick oxide over the whole wired device
+    if thick:
+        rect(cell, "ThickGateOx", db.Box(active.left - um(1.6), source_low - um(0.3),
+                                          active.right + um(1.6), drain_high + um(0.3)))
+
+    return {"gate_left": gate_left, "gate_right": gate_right, "source": source,
+            "drain": drain, "active": active, "instance": instance}
