@@ -238,12 +238,14 @@ def mos(cell, kind, x, y, w, l, ng, thick=False):
 
     # gate bar
     bar_low, bar_high = rows(GATE_BAR)
-    rect(cell, "GatPoly", db.Box(polys[0].left, top + um(0.18), polys[-1].right, bar_high))
+    bar_left = min(polys[0].left, polys[0].center().x - um(0.2))
+    bar_right = max(polys[-1].right, polys[-1].center().x + um(0.2))
+    rect(cell, "GatPoly", db.Box(bar_left, top + um(0.18), bar_right, bar_high))
     cut = um(0.16)
     pitch = um(0.36)
     cut_y = (bar_low + bar_high - cut) // 2
-    count = (polys[-1].right - polys[0].left - um(0.14)) // pitch
-    start = snap(polys[0].left + (polys[-1].right - polys[0].left - (count - 1) * pitch - cut) // 2)
+    count = max(1, (bar_right - bar_left - um(0.14)) // pitch)
+    start = snap(bar_left + (bar_right - bar_left - (count - 1) * pitch - cut) // 2)
     for index in range(count):
         rect(cell, "Cont", db.Box(start + index * pitch, cut_y, start + index * pitch + cut, cut_y + cut))
     m1_low, m1_high = rows(GATE_M1)

@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------------
+# bias_mirror.py   layout of the beta-helper mirror with enable
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import devices as dv
+from devices import box, um
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+
+# The hv PMOS sources fill three rows in one vcc well on the west. xp2 is
+# drawn as three parallel pieces (680u, 680u and 140u) that LVS merges back
+# to 1500u. The NMOS, Qref and the resistors form a column on the east, with
+# Qref low on the east edge to sit beside the cell's CE pair.
+X_ACT    = 4.3                   # west end of the PMOS actives
+ROWS     = (5.0, 30.5, 56.0)     # PMOS active bottoms
+X_EAST   = 59.5                  # west edge of the east column
+WIDTH    = X_EAST + 31.0
+Q_ORIGIN = (X_EAST + 23.5, 6.0)  # Qref's npn13G2 origin
+
+PMOS_PITCH = 1.38                # hv PMOS finger pitch at l = 1u
+
+
+def pmos_width(ng):
+    return ng * PMOS_PITCH + 0.3
+
+
+def tab_stack(cell, tab, top):
+    return dv.via_stack(cell, tab, "Metal1", top)
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+def build(layout, name="bias_mirror"):
+    """Draw bias_mirror; returns (cell, pins, probes) like unit_cell.build."""
+    cell = layout.create_cell(name)
+    xe = X_EAST
+    probes = {}
+
+    # ------------------------------------------------------------------------
+    # PMOS rows
+    # ------------------------------------------------------------------------
+
+    rows = [
+        [("xp2a", 680, 34)],
+        [("xp2b", 680, 34)],
+        [("xp1", 200, 10), ("xp3", 300, 15), ("xp2c", 140, 7)],
+    ]
+    pmos = {}
+    for row, (y_row, devices_in_row) in enumerate(zip(ROWS, rows)):
+        x = X_ACT
+        for label, width, ng in devices_in_row:
+            pmos[label] = dv.mos(cell, "pmosHV", um(x), um(y_row), width, 1, ng)
+            x += pmos_width(ng) + 2.6
+        row_end = x - 2.6
+
+        # well ties and the vcc source bus
+        dv.tap_row(cell, um(X_ACT), um(y_row - 2.9), um(row_end - X_ACT), kind="ntap1", width=1.0)
+        dv.rect(cell, "Metal1", box(X_ACT, y_row - 2.0, row_end, y_row - 1.2))
+        dv.rect(cell, "Metal1", box(0.2, y_row - 1.3, X_ACT + 0.3, y_row - 0.8))
+
+        # prog gate riser on the west tabs
+        first = pmos[devices_in_row[0][0]]
+        tab_stack(cell, first["gate_left"], "Metal3")
+
+    top_tap = ROWS[2] + 22.2
+    dv.tap_row(cell, um(X_ACT), um(top_tap), um(pmos_width(10) + pmos_width(15) + pmos_width(7) + 5.2),
+               kind="ntap1", width=1.0)
+    dv.rect(cell, "Metal1", box(0.2, top_tap + 0.03, X_ACT + 0.3, top_tap + 0.97))
+    dv.via_stack(cell, box(0.2, ROWS[0] - 2.9, 1.7, top_tap + 0.97), "Metal1", "Metal2")
+    dv.rect(cell, "Metal3", box(X_ACT - 1.3, ROWS[0] + 20.28, X_ACT - 0.4, ROWS[2] + 20.95))
+    dv.rect(cell, "NWell", box(2.8, 1.4, 57.0, top_tap + 1.7))
+    dv.rect(cell, "ThickGateOx", box(2.8, 1.4, 57.0, top_tap + 1.7))
+
+    # xp1 is diode connected at its east tab
+    xp1 = pmos["xp1"]
+    tab = xp1["gate_right"]
+    drain_bus = xp1["drain"]
+    dv.rect(cell, "Metal1", db_box(tab.left, tab.bottom, tab.right, drain_bus.top))
+    dv.rect(cell, "Metal2", db_box(drain_bus.right - 10, drain_bus.bottom, tab.right, drain_bus.top))
+    dv.via_array(cell, "Via1", db_box(tab.left, drain_bus.bottom, tab.right, drain_bus.top))
+
+    # ref riser on Metal5 east of the rows
+    for label in ("xp2a", "xp2b", "xp2c"):
+        bus = pmos[label]["drain"]
+        dv.rect(cell, "Metal2", db_box(bus.right - 10, bus.bottom, um(xe - 2.0), bus.top))
+        dv.via_stack(cell, db_box(um(xe - 3.0), bus.bottom, um(xe - 2.0), bus.top), "Metal2", "Metal5")
+    dv.rect(cell, "Metal5", box(xe - 3.0, ROWS[0] + 21.25, xe - 2.0, ROWS[2] + 21.75))
+
+    # bias from xp3 over the top tap to the bias riser
+    bus = pmos["xp3"]["drain"]
+    dv.via_stack(cell, bus, "Metal2", "Metal3")
+    dv.rect(cell, "Metal3", db_box(bus.left, bus.bottom, bus.left + um(1.0), um(top_tap + 2.0)))
+    dv.rect(cell, "Metal3", db_box(bus.left, um(top_tap + 1.3), um(xe), um(top_tap + 2.0)))
+    dv.rect(cell, "Metal3", box(xe - 1.0, 11.0, xe, top_tap + 2.0))
+
+    # ------------------------------------------------------------------------
+    # Ground, Qref and its resistors
+    # ------------------------------------------------------------------------
+
+    dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
+    dv.tap_row(cell, 0, um(0.25), um(WIDTH))
+    dv.via_stack(cell, box(xe + 29.8, 0.0, WIDTH - 0.2, 64.8), "Metal1", "Metal2")
+
+    xre = dv.device(layout, "rppd", w="6u", l="1.05u")
+    dv.place(cell, xre, um(xe + 3.0), um(2.6))
+    dv.rect(cell, "Metal1", box(xe + 3.02, 1.0, xe + 8.98, 2.47))
+
+    qx, qy = Q_ORIGIN
+    dv.place(cell, dv.device(layout, "npn13G2", Nx=1), um(qx), um(qy))
+
+    # emitter to xre on Metal3
+    dv.via_stack(cell, box(xe + 3.1, 3.73, xe + 8.9, 4.13), "Metal1", "Metal3")
+    dv.via_stack(cell, box(qx - 0.925, qy - 0.785, qx + 0.925, qy + 0.77), "Metal2", "Metal3")
+    dv.rect(cell, "Metal3", box(xe + 3.1, 3.73, qx + 0.925, 4.13))
+    emit = dv.rect(cell, "Metal3", box(qx - 0.925, 3.73, qx + 0.925, qy + 0.77))
+    probes["emit"] = ("Metal3", emit.center())
+
+    # base east and up to xrb
+    xrb = dv.device(layout, "rppd", w="1u", l="22.5u")
+    dv.place(cell, xrb, um(xe + 25.0), um(11.0), rotation=90)
+    dv.rect(cell, "Metal1", box(qx + 0.9, qy - 1.26, xe + 25.6, qy - 1.02))
+    base = dv.rect(cell, "Metal1", box(xe + 25.0, qy - 1.26, xe + 25.6, 11.98))
+    dv.rect(cell, "Metal1", box(xe + 25.0, 11.02, xe + 25.43, 11.98))
+    probes["base"] = ("Metal1", box(xe + 25.0, 8.0, xe + 25.6, 9.0).center())
+
+    # xrb's bias end to the riser
+    dv.via_stack(cell, box(xe + 1.0, 11.02, xe + 2.37, 11.98), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", box(xe - 1.0, 11.02, xe + 2.37, 11.98))
+
+    # collector (ref) up on Metal4
+    dv.rect(cell, "Metal1", box(qx - 0.925, qy + 1.02, qx + 0.925, qy + 2.9))
+    dv.via_stack(cell, box(qx - 0.925, qy + 1.9, qx + 0.925, qy + 2.9), "Metal1", "Metal4")
+    dv.rect(cell, "Metal4", box(qx - 0.925, qy + 1.9, qx + 0.925, 27.45))
+
+    # substrate ties of the east column
+    dv.tap_row(cell, um(xe), um(13.3), um(31.0))
+    dv.tap_row(cell, um(xe), um(14.3), um(41.0 - 14.3), vertical=True)
+    dv.rect(cell, "Metal1", box(xe + 0.14, 13.39, xe + 0.64, 14.5))
+    dv.rect(cell, "pSD", box(xe - 0.03, 14.0, xe + 0.81, 14.4))
+    dv.tap_row(cell, um(xe), um(64.0), um(31.0))
+
+    # ------------------------------------------------------------------------
+    # NMOS
+    # ------------------------------------------------------------------------
+
+    xn3 = dv.mos(cell, "nmosHV", um(xe + 3.0), um(16.5), 160, 1, 16, thick=True)
+    xn1 = dv.mos(cell, "nmosHV", um(xe + 3.0), um(31.0), 20, 2, 10, thick=True)
+    xs1 = dv.mos(cell, "nmos", um(xe + 3.0), um(37.5), 8, 0.13, 4)
+    xs2 = dv.mos(cell, "nmos", um(xe + 8.0), um(37.5), 2, 0.13, 1)
+    xn2 = dv.mos(cell, "nmosHV", um(xe + 13.0), um(37.5), 2, 2, 1, thick=True)
+
+    # one thick-oxide area over the hv NMOS, which may not sit closer than 0.86
+    dv.rect(cell, "ThickGateOx", box(xe + 1.4, 28.4, xe + 28.7, 29.6))
+    dv.rect(cell, "ThickGateOx", box(xe + 11.4, 34.8, xe + 18.6, 36.1))
+
+    # mid riser from xn3's source
+    source = xn3["source"]
+    dv.rect(cell, "Metal1", db_box(source.right - 10, source.bottom, um(xe + 26.9), source.top))
+    dv.via_stack(cell, db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), source.top), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), um(52.95)))
+    probes["mid"] = ("Metal3", box(xe + 26.0, 20.0, xe + 26.9, 21.0).center())
+
+    # ref to xn3's gate and west to the riser
+    tab = xn3["gate_left"]
+    tab_stack(cell, tab, "Metal4")
+    dv.rect(cell, "Metal4", db_box(um(xe - 3.0), tab.bottom, um(qx + 0.925), tab.top))
+    dv.via_stack(cell, db_box(um(xe - 3.0), tab.bottom, um(xe - 2.0), tab.top), "Metal4", "Metal5")
+    dv.rect(cell, "Metal4", box(xe - 3.0, ROWS[0] + 21.25, xe - 2.0, 27.0))
+
+    # vcc to xn3's drain from the middle PMOS row
+    bus = xn3["drain"]
+    dv.rect(cell, "Metal2", db_box(um(xe - 1.7), bus.bottom, bus.left + 10, bus.top))
+    dv.rect(cell, "Metal2", db_box(um(xe - 1.7), bus.bottom, um(xe - 0.7), um(ROWS[1] - 0.8)))
+    dv.rect(cell, "Metal1", box(X_ACT + pmos_width(34) - 0.3, ROWS[1] - 1.3, xe - 0.7, ROWS[1] - 0.8))
+    dv.via_array(cell, "Via1", box(xe - 1.7, ROWS[1] - 1.3, xe - 0.7, ROWS[1] - 0.8))
+
+    # reference hold capacitor over the NMOS
+    xcc = dv.device(layout, "cmim", w="18u", l="18u")
+    dv.place(cell, xcc, um(xe + 2.1), um(13.4))
+    dv.via_stack(cell, box(qx - 0.925, 19.0, qx + 0.925, 20.8), "Metal4", "TopMetal1")
+    dv.rect(cell, "TopMetal1", box(xe + 19.0, 19.0, qx + 0.925, 20.8))
+    dv.via_stack(cell, box(xe + 5.0, 13.39, xe + 10.0, 13.99), "Metal1", "Metal5")
+
+    # sw1 between xn1 and xs1
+    source = xn1["source"]
+    dv.rect(cell, "Metal1", db_box(um(xe + 1.0), source.bottom, source.left + 10, source.top))
+    dv.via_stack(cell, db_box(um(xe + 1.0), source.bottom, um(xe + 2.0), source.top), "Metal1", "Metal3")
+    bus = xs1["drain"]
+    dv.rect(cell, "Metal3", db_box(um(xe + 1.0), source.bottom, um(xe + 2.0), bus.top))
+    dv.rect(cell, "Metal3", db_box(um(xe + 1.0), bus.bottom, bus.right, bus.top))
+    dv.via_stack(cell, bus, "Metal2", "Metal3")
+
+    # nbias to xn1's gate
+    tab = xn1["gate_right"]
+    tab_stack(cell, tab, "Metal4")
+    dv.rect(cell, "Metal4", db_box(tab.left, tab.bottom, um(xe + 29.4), tab.top))
+    dv.via_stack(cell, db_box(um(xe + 28.6), tab.bottom, um(xe + 29.4), tab.top), "Metal4", "Metal5")
+
+    # prog from xn1's drain to the PMOS gates
+    bus = xn1["drain"]
+    dv.via_stack(cell, db_box(bus.left, bus.bottom, bus.left + um(1.5), bus.top), "Metal2", "Metal4")
+    x_prog = X_ACT + pmos_width(34) + 0.4
+    dv.rect(cell, "Metal4", db_box(um(x_prog), bus.bottom, bus.left + um(1.5), bus.top))
+    tab = pmos["xp2b"]["gate_right"]
+    tab_stack(cell, tab, "Metal4")
+    dv.rect(cell, "Metal4", db_box(tab.left, bus.bottom, tab.right, tab.top))
+
+    # enable switches share en, and the sources go to the west tie
+    dv.rect(cell, "Metal1", db_box(xs1["gate_right"].left, xs1["gate_right"].bottom,
+                                    xs2["gate_left"].right, xs2["gate_left"].top))
+    tab = xs2["gate_right"]
+    tab_stack(cell, tab, "Metal5")
+    dv.rect(cell, "Metal5", db_box(tab.left, tab.bottom, um(xe + 28.0), tab.top))
+    dv.rect(cell, "Metal1", db_box(um(xe + 0.14), xs1["source"].bottom, xs2["source"].right, xs1["source"].top))
+
+    # nbias to xn2's gate
+    tab = xn2["gate_right"]
+    tab_stack(cell, tab, "Metal4")
+    dv.rect(cell, "Metal4", db_box(tab.left, tab.bottom, um(xe + 29.4), tab.top))
+    dv.via_stack(cell, db_box(um(xe + 28.6), tab.bottom, um(xe + 29.4), tab.top), "Metal4", "Metal5")
+
+    # sw2 between xn2 and xs2
+    source = xn2["source"]
+    bus = xs2["drain"]
+    dv.rect(cell, "Metal1", db_box(um(xe + 10.5), source.bottom, source.left + 10, source.top))
+    dv.via_stack(cell, db_box(um(xe + 10.5), source.bottom, um(xe + 11.5), source.top), "Metal1", "Metal2")
+    dv.rect(cell, "Metal2", db_box(um(xe + 10.5), source.bottom, um(xe + 11.5), bus.top))
+    dv.rect(cell, "Metal2", db_box(bus.left, bus.bottom, um(xe + 11.5), bus.top))
+
+    # mid to xn2's drain
+    bus = xn2["drain"]
+    dv.rect(cell, "Metal2", db_box(bus.left, bus.bottom, um(xe + 17.0), bus.top))
+    dv.via_stack(cell, db_box(um(xe + 15.6), bus.bottom, um(xe + 17.0), bus.top), "Metal2", "Metal3")
+    dv.rect(cell, "Metal3", db_box(um(xe + 15.6), bus.bottom, um(xe + 26.9), bus.top))
+
+    # nbias and en down the east side and west along the bottom
+    dv.rect(cell, "Metal5", box(xe + 28.6, 0.1, xe + 29.4, 40.45))
+    dv.rect(cell, "Metal5", box(xe + 27.2, 1.5, xe + 28.0, 40.45))
+    dv.via_stack(cell, box(xe + 28.6, 0.1, xe + 29.4, 1.0), "Metal4", "Metal5")
+    dv.via_stack(cell, box(xe + 27.2, 1.5, xe + 28.0, 2.4), "Metal4", "Metal5")
+    nbias = dv.rect(cell, "Metal4", box(0.0, 0.1, xe + 29.4, 1.0))
+    en = dv.rect(cell, "Metal4", box(0.0, 1.5, xe + 28.0, 2.4))
+
+    # ------------------------------------------------------------------------
+    # Follower PMOS in its own bias well
+    # ------------------------------------------------------------------------
+
+    xp4 = dv.mos(cell, "pmos", um(xe + 4.0), um(46.0), 24, 0.5, 4)
+    dv.tap_row(cell, um(xe + 4.0), um(43.1), um(3.82), kind="ntap1", width=1.0)
+    dv.rect(cell, "NWell", box(xe + 1.8, 42.6, xe + 10.5, 53.2))
+    dv.rect(cell, "Metal1", box(xe + 4.0, 43.9, xe + 7.82, 44.8))
+    dv.via_stack(cell, box(xe + 4.2, 43.2, xe + 7.6, 44.0), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", box(xe - 1.0, 43.2, xe + 7.6, 44.0))
+
+    tab = xp4["gate_right"]
+    tab_stack(cell, tab, "Metal3")
+    dv.rect(cell, "Metal3", db_box(tab.left, tab.bottom, um(xe + 26.9), tab.top))
+    bus = xp4["drain"]
+    dv.rect(cell, "Metal2", db_box(bus.left, bus.bottom, um(WIDTH - 0.2), bus.top))
+
+    # pull-down, four segments in series
+    xrpd = dv.device(layout, "rppd", w="0.5u", l="24.5u", NumberOfSegments=4)
+    dv.place(cell, xrpd, um(xe + 2.5), um(63.0), rotation=270)
+    dv.rect(cell, "Metal1", box(xe + 0.5, 56.52, xe + 2.37, 56.98))
+    dv.via_stack(cell, box(xe + 0.5, 56.5, xe + 1.5, 57.0), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", box(xe - 1.0, 56.5, xe + 1.5, 57.0))
+    dv.rect(cell, "Metal1", box(xe + 2.07, 62.52, xe + 2.37, 64.2))
+
+    # bias out to the east edge on Metal4
+    dv.via_stack(cell, box(xe - 1.0, 28.6, xe, 29.3), "Metal3", "Metal4")
+    dv.rect(cell, "Metal4", box(xe - 1.0, 28.6, WIDTH, 29.3))
+    probes["bias"] = ("Metal3", box(xe - 1.0, 36.0, xe, 37.0).center())
+
+    pins = {
+        "nbias": ("Metal4", box(0.0, 0.1, 2.0, 1.0)),
+        "en":    ("Metal4", box(0.0, 1.5, 2.0, 2.4)),
+        "bias":  ("Metal4", box(WIDTH - 1.0, 28.6, WIDTH, 29.3)),
+        "vcc":   ("Metal2", box(0.2, 40.0, 1.7, 42.0)),
+        "gnd":   ("Metal3", box(0.0, 0.0, 2.0, 1.3)),
+    }
+    for port, (metal, area) in pins.items():
+        dv.label(cell, port, metal, area.center().x, area.center().y)
+    return cell, pins, probes
+
+
+def db_box(x1, y1, x2, y2):
+    return dv.db.Box(x1, y1, x2, y2)
+
+
+# ----------------------------------------------------------------------------
+# Standalone
+# ----------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    layout = dv.new_layout()
+    build(layout)
+    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+    layout.write(os.path.join(ROOT, "build", "gds", "bias_mirror.gds"))
