@@ -41,7 +41,7 @@ def tab_stack(cell, tab, top):
 # Build
 # ----------------------------------------------------------------------------
 
-def build(layout, name="bias_mirror"):
+def build(layout, name="bias_mirror", labels=True):
     """Draw bias_mirror; returns (cell, pins, probes) like unit_cell.build."""
     cell = layout.create_cell(name)
     xe = X_EAST
@@ -289,8 +289,9 @@ def build(layout, name="bias_mirror"):
         "vcc":   ("Metal2", box(0.2, 40.0, 1.7, 42.0)),
         "gnd":   ("Metal3", box(0.0, 0.0, 2.0, 1.3)),
     }
-    for port, (metal, area) in pins.items():
-        dv.label(cell, port, metal, area.center().x, area.center().y)
+    if labels:
+        for port, (metal, area) in pins.items():
+            dv.label(cell, port, metal, area.center().x, area.center().y)
     return cell, pins, probes
 
 

@@ -48,7 +48,7 @@ def npn_rect(x0, y0, x1, y1, dx, dy):
 # Build
 # ----------------------------------------------------------------------------
 
-def build(layout, name="unit_cell"):
+def build(layout, name="unit_cell", labels=True):
     """Draw unit_cell; returns (cell, pins, probes).
 
     pins maps a port to (metal, box in dbu) on the cell's edge, probes an inner
@@ -196,8 +196,9 @@ def build(layout, name="unit_cell"):
         "vcas": ("Metal4", vcas_pin),
         "gnd":  ("Metal3", gnd_pin),
     }
-    for port, (metal, area) in pins.items():
-        dv.label(cell, port, metal, area.center().x, area.center().y)
+    if labels:
+        for port, (metal, area) in pins.items():
+            dv.label(cell, port, metal, area.center().x, area.center().y)
     return cell, pins, probes
 
 

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# path.py   one drive path, unit_cell with its own bias_mirror
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import bias_mirror
+import devices as dv
+import unit_cell
+from devices import box, um
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The mirror sits west of the cell with Qref level with the CE pair, so the
+# two share temperature. in and out leave on the east edge, which faces the
+# combiner; vcc, gnd, nbias and en leave on the west edge, vcas on the north.
+GAP       = 3.0                                            # mirror to cell
+CELL_X    = bias_mirror.WIDTH + GAP
+MIRROR_Y  = unit_cell.Y_CE - bias_mirror.Q_ORIGIN[1]
+TOP       = unit_cell.Y_CB_CAPS + 29.2
+BOTTOM    = -1.5
+
+
+def shifted(entry, dx, dy):
+    metal, shape = entry
+    return metal, shape.moved(um(dx), um(dy))
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+def build(layout, name="path", labels=False):
+    """Draw one path; returns (cell, pins, probes).
+
+    pins maps in, out, vcas, nbias, en, vcc and gnd to (metal, box in dbu) on
+    the cell's edge. probes maps mid, emit1, base1 (of the cell), base (of
+    the mirror) and bias to (metal, point in dbu) on metal of that net only.
+    """
+    cell = layout.create_cell(name)
+    unit, unit_pins, unit_probes = unit_cell.build(layout, labels=False)
+    mirror, mirror_pins, mirror_probes = bias_mirror.build(layout, labels=False)
+    dv.place(cell, unit, um(CELL_X), 0)
+    dv.place(cell, mirror, 0, um(MIRROR_Y))
+    east = CELL_X + unit_cell.X_CBIAS + 53.2
+
+    # ground sheet under the mirror, joined to the cell's bus
+    dv.via_stack(cell, box(0.0, BOTTOM, CELL_X - 0.5, -0.2), "Metal3", "Metal5")
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        dv.rect(cell, metal, box(CELL_X - 1.0, BOTTOM, CELL_X + 2.0, -0.2))
+    dv.rect(cell, "Metal3", box(0.0, BOTTOM, bias_mirror.WIDTH, MIRROR_Y + 1.3))
+
+    # bias from the mirror down the gap into xriso
+    _, bias_out = shifted(mirror_pins["bias"], 0, MIRROR_Y)
+    _, bias_in = shifted(unit_pins["bias"], CELL_X, 0)
+    x0 = bias_mirror.WIDTH + 0.5
+    dv.rect(cell, "Metal4", dv.db.Box(bias_out.left, bias_out.bottom, um(x0 + 1.0), bias_out.top))
+    dv.rect(cell, "Metal4", dv.db.Box(um(x0), bias_in.bottom, um(x0 + 1.0), bias_out.top))
+    dv.via_stack(cell, dv.db.Box(um(x0), bias_in.bottom, um(x0 + 1.0), bias_in.top), "Metal2", "Metal4")
+    dv.rect(cell, "Metal2", dv.db.Box(um(x0), bias_in.bottom, bias_in.right, bias_in.top))
+
+    # vcas riser up to the north edge
+    _, vcas = shifted(unit_pins["vcas"], CELL_X, 0)
+    dv.rect(cell, "Metal4", dv.db.Box(vcas.left, vcas.bottom, vcas.right, um(TOP)))
+
+    pins = {
+        "in":    shifted(unit_pins["in"], CELL_X, 0),
+        "out":   shifted(unit_pins["out"], CELL_X, 0),
+        "vcas":  ("Metal4", dv.db.Box(vcas.left, um(TOP - 2.0), vcas.right, um(TOP))),
+        "nbias": shifted(mirror_pins["nbias"], 0, MIRROR_Y),
+        "en":    shifted(mirror_pins["en"], 0, MIRROR_Y),
+        "vcc":   shifted(mirror_pins["vcc"], 0, MIRROR_Y),
+        "gnd":   ("Metal5", box(0.0, BOTTOM, east, -0.2)),
+    }
+    probes = {
+        "mid":   unit_probes["mid"],
+        "emit1": unit_probes["emit1"],
+        "base1": unit_probes["base1"],
+    }
+    probes = {net: (metal, point + dv.db.Vector(um(CELL_X), 0)) for net, (metal, point) in probes.items()}
+    for net in ("base", "bias"):
+        metal, point = mirror_probes[net]
+        probes[net] = (metal, point + dv.db.Vector(0, um(MIRROR_Y)))
+
+    if labels:
+        for port, (metal, area) in pins.items():
+            dv.label(cell, port, metal, area.center().x, area.center().y)
+    return cell, pins, probes
+
+
+# ----------------------------------------------------------------------------
+# Standalone
+# ----------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    layout = dv.new_layout()
+    build(layout, labels=True)
+    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+    layout.write(os.path.join(ROOT, "build", "gds", "path.gds"))
