@@ -37,8 +37,9 @@ def build(layout, name="path", labels=False):
     """Draw one path; returns (cell, pins, probes).
 
     pins maps in, out, vcas, nbias, en, vcc and gnd to (metal, box in dbu) on
-    the cell's edge. probes maps mid, emit1, base1 (of the cell), base (of
-    the mirror) and bias to (metal, point in dbu) on metal of that net only.
+    the cell's edge. probes maps mid, emit1, emit2, base1, base2 (of the
+    cell), base (of the mirror) and bias to (metal, point in dbu) on metal of
+    that net only.
     """
     cell = layout.create_cell(name)
     unit, unit_pins, unit_probes = unit_cell.build(layout, labels=False)
@@ -75,12 +76,8 @@ def build(layout, name="path", labels=False):
         "vcc":   shifted(mirror_pins["vcc"], 0, MIRROR_Y),
         "gnd":   ("Metal5", box(0.0, BOTTOM, east, -0.2)),
     }
-    probes = {
-        "mid":   unit_probes["mid"],
-        "emit1": unit_probes["emit1"],
-        "base1": unit_probes["base1"],
-    }
-    probes = {net: (metal, point + dv.db.Vector(um(CELL_X), 0)) for net, (metal, point) in probes.items()}
+    probes = {net: (metal, point + dv.db.Vector(um(CELL_X), 0))
+              for net, (metal, point) in unit_probes.items()}
     for net in ("base", "bias"):
         metal, point = mirror_probes[net]
         probes[net] = (metal, point + dv.db.Vector(0, um(MIRROR_Y)))

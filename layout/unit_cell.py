@@ -118,10 +118,10 @@ def build(layout, name="unit_cell", labels=True):
         dv.rect(cell, "Metal2", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_BAND - 0.3))
         dv.via_stack(cell, box(vcas_x[0], Y_BAND - 1.2, vcas_x[1], Y_BAND - 0.3), "Metal2", "Metal3")
 
+        probes[f"emit{k + 1}"] = ("Metal3", emit_sheet.center())
+        probes[f"base{k + 1}"] = ("Metal2", box(base_x[0], Y_CE, base_x[1], Y_CB).center())
         if k == 0:
             probes["mid"] = ("Metal3", mid_sheet.center())
-            probes["emit1"] = ("Metal3", emit_sheet.center())
-            probes["base1"] = ("Metal2", box(base_x[0], Y_CE, base_x[1], Y_CB).center())
 
     # the two columns share mid
     dv.rect(cell, "Metal3", box(NPN_X + CORE_X[1], Y_CE + 2.5, COLUMN + NPN_X + CORE_X[0], Y_CB))
