@@ -57,10 +57,10 @@ def build(layout, name="bias_mirror", labels=True):
         [("xp1", 200, 10), ("xp3", 300, 15), ("xp2c", 140, 7)],
     ]
     pmos = {}
-    for row, (y_row, devices_in_row) in enumerate(zip(ROWS, rows)):
+    for y_row, devices_in_row in zip(ROWS, rows):
         x = X_ACT
-        for label, width, ng in devices_in_row:
-            pmos[label] = dv.mos(cell, "pmosHV", um(x), um(y_row), width, 1, ng)
+        for device_name, width, ng in devices_in_row:
+            pmos[device_name] = dv.mos(cell, "pmosHV", um(x), um(y_row), width, 1, ng)
             x += pmos_width(ng) + 2.6
         row_end = x - 2.6
 
@@ -91,8 +91,8 @@ def build(layout, name="bias_mirror", labels=True):
     dv.via_array(cell, "Via1", db_box(tab.left, drain_bus.bottom, tab.right, drain_bus.top))
 
     # ref riser on Metal5 east of the rows
-    for label in ("xp2a", "xp2b", "xp2c"):
-        bus = pmos[label]["drain"]
+    for device_name in ("xp2a", "xp2b", "xp2c"):
+        bus = pmos[device_name]["drain"]
         dv.rect(cell, "Metal2", db_box(bus.right - 10, bus.bottom, um(xe - 2.0), bus.top))
         dv.via_stack(cell, db_box(um(xe - 3.0), bus.bottom, um(xe - 2.0), bus.top), "Metal2", "Metal5")
     dv.rect(cell, "Metal5", box(xe - 3.0, ROWS[0] + 21.25, xe - 2.0, ROWS[2] + 21.75))
@@ -130,7 +130,7 @@ def build(layout, name="bias_mirror", labels=True):
     xrb = dv.device(layout, "rppd", w="1u", l="22.5u")
     dv.place(cell, xrb, um(xe + 25.0), um(11.0), rotation=90)
     dv.rect(cell, "Metal1", box(qx + 0.9, qy - 1.26, xe + 25.6, qy - 1.02))
-    base = dv.rect(cell, "Metal1", box(xe + 25.0, qy - 1.26, xe + 25.6, 11.98))
+    dv.rect(cell, "Metal1", box(xe + 25.0, qy - 1.26, xe + 25.6, 11.98))
     dv.rect(cell, "Metal1", box(xe + 25.0, 11.02, xe + 25.43, 11.98))
     probes["base"] = ("Metal1", box(xe + 25.0, 8.0, xe + 25.6, 9.0).center())
 
@@ -249,8 +249,8 @@ def build(layout, name="bias_mirror", labels=True):
     dv.rect(cell, "Metal5", box(xe + 27.2, 1.5, xe + 28.0, 40.45))
     dv.via_stack(cell, box(xe + 28.6, 0.1, xe + 29.4, 1.0), "Metal4", "Metal5")
     dv.via_stack(cell, box(xe + 27.2, 1.5, xe + 28.0, 2.4), "Metal4", "Metal5")
-    nbias = dv.rect(cell, "Metal4", box(0.0, 0.1, xe + 29.4, 1.0))
-    en = dv.rect(cell, "Metal4", box(0.0, 1.5, xe + 28.0, 2.4))
+    dv.rect(cell, "Metal4", box(0.0, 0.1, xe + 29.4, 1.0))
+    dv.rect(cell, "Metal4", box(0.0, 1.5, xe + 28.0, 2.4))
 
     # ------------------------------------------------------------------------
     # Follower PMOS in its own bias well

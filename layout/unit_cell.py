@@ -72,6 +72,8 @@ def build(layout, name="unit_cell", labels=True):
         nx = west + NPN_X
         dv.place(cell, npn, um(nx), um(Y_CE))
         dv.place(cell, npn, um(nx), um(Y_CB))
+        # Each 40u emitter resistor is two parallel 20u halves, which fit under
+        # the npn13G2; LVS merges them back.
         dv.place(cell, re_half, um(west + 1.675), um(Y_RES_HIGH))
         dv.place(cell, re_half, um(west + 1.675), um(Y_RES_LOW), mirror=True)
         core = (nx + CORE_X[0], nx + CORE_X[1])
@@ -130,7 +132,7 @@ def build(layout, name="unit_cell", labels=True):
     east = X_CBIAS + 53.2
     dv.rect(cell, "Metal3", box(NPN_X + CORE_X[0], Y_CB + 1.9, X_DAMP + 6.0, Y_CB + 3.6))
     dv.via_stack(cell, box(X_DAMP, Y_CB, X_DAMP + 6.0, Y_CB + 3.6), "Metal3", "TopMetal2")
-    out_pin = dv.rect(cell, "TopMetal2", box(X_DAMP, Y_CB, east, Y_CB + 3.6))
+    dv.rect(cell, "TopMetal2", box(X_DAMP, Y_CB, east, Y_CB + 3.6))
 
     # output damping
     dv.place(cell, damp_r, um(X_DAMP + 5.0), um(7.0))
@@ -178,7 +180,7 @@ def build(layout, name="unit_cell", labels=True):
 
     # bias from the west edge into xriso
     dv.via_stack(cell, box(3.52, Y_BAND + 1.96, 5.48, Y_BAND + 2.36), "Metal1", "Metal2")
-    bias_pin = dv.rect(cell, "Metal2", box(0.0, Y_BAND + 1.76, 5.48, Y_BAND + 2.56))
+    dv.rect(cell, "Metal2", box(0.0, Y_BAND + 1.76, 5.48, Y_BAND + 2.56))
 
     # input caps, one per base, top plates joined and taken east on TopMetal2
     for k in range(2):
@@ -187,7 +189,7 @@ def build(layout, name="unit_cell", labels=True):
         dv.via_stack(cell, box(base_x, Y_CIN + 0.5, base_x + 1.9, Y_CIN + 2.0), "Metal2", "Metal5")
     dv.rect(cell, "TopMetal1", box(X_CIN + 31.0, Y_CIN + 12.0, X_CIN + 35.5, Y_CIN + 20.0))
     dv.via_stack(cell, box(X_CIN + 60.0, Y_CIN + 12.0, X_CIN + 64.0, Y_CIN + 16.0), "TopMetal1", "TopMetal2")
-    in_pin = dv.rect(cell, "TopMetal2", box(X_CIN + 60.0, Y_CIN + 12.0, east, Y_CIN + 16.0))
+    dv.rect(cell, "TopMetal2", box(X_CIN + 60.0, Y_CIN + 12.0, east, Y_CIN + 16.0))
 
     pins = {
         "in":   ("TopMetal2", box(east - 2.0, Y_CIN + 12.0, east, Y_CIN + 16.0)),
