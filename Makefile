@@ -7,13 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= top
 CORNER  ?= tt
 
-.PHONY: all design test pytest signoff sim pending clean
+.PHONY: all design layout test pytest signoff sim pending clean
 
 all: design signoff
 
 # combiner values from the design equations
 design:
 	$(PYTHON) design/combiner.py
+
+# drawn core from the kit's PCells
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 
 # unit tests, then every sign-off configuration whole
 test: pytest signoff

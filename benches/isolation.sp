@@ -1,6 +1,8 @@
 isolation bench, 50 ohm ports at the cell-side combiner ports
 
 .include circuits/pa_core.spice
+.include circuits/bias_ref.spice
+.include circuits/detector.spice
 
 * supply through bond wire
 vcc    vcc_pad 0       {vdd}

@@ -2,6 +2,11 @@
 * pa_core.spice   drawn core, two cells with biases and combiner
 * ----------------------------------------------------------------------------
 
+.include unit_cell.spice
+.include bias_mirror.spice
+.include vcas_divider.spice
+.include combiner.spice
+
 .subckt pa_core in_a in_b out_a out_b common rfout ena enb nbias vcc gnd
 
 * path A
@@ -17,10 +22,5 @@ xvcas   vcc   vcas   gnd                        vcas_divider
 
 * combiner capacitors and isolation resistor
 xcomb   common out_a out_b rfout gnd            combiner
-
-* wire loads
-xwba    bias_a gnd cparasitic c=5f
-xwbb    bias_b gnd cparasitic c=5f
-xwvc    vcas   gnd cparasitic c=10f
 
 .ends pa_core
