@@ -319,37 +319,156 @@ def draw_ring(canvas, x1, y1, x2, y2):
         canvas.box("Metal1", *box)
 
 
+
+# ----------------------------------------------------------------------------
+# Vcas divider
+# ----------------------------------------------------------------------------
+
+def draw_divider(canvas, sizes, y):
+    """Both rppd on the axis, rbot under rtop; returns their Metal1 ends."""
+    need(sizes, ["xrtop", "xrbot"], DIVIDER)
+    bottom_w, bottom_l = sizes["xrbot"]
+    top_w, top_l = sizes["xrtop"]
+    canvas.place("rppd", {"w": f"{bottom_w}u", "l": f"{bottom_l}u"}, -bottom_w / 2, y)
+    y_top = y + bottom_l + 2.5
+    canvas.place("rppd", {"w": f"{top_w}u", "l": f"{top_l}u"}, -top_w / 2, y_top)
+
+    # heads are kept 1.6 um apart, a closer pair fails Gat.b
+    half = min(bottom_w, top_w) / 2 - 0.02
+    joint = canvas.box("Metal1", -half, y + bottom_l + 0.13, half, y_top - 0.13)
+    gnd = pya.DBox(-bottom_w / 2 + 0.02, y - 0.43, bottom_w / 2 - 0.02, y - 0.13)
+    vcc = pya.DBox(-top_w / 2 + 0.02, y_top + top_l + 0.13, top_w / 2 - 0.02, y_top + top_l + 0.43)
+    return {"gnd": gnd, "vcas": joint, "vcc": vcc}
+
+
 # ----------------------------------------------------------------------------
 # Paths
 # ----------------------------------------------------------------------------
 
-PLACEHOLDER = (140.0, 160.0)
-PATH_GAP    = 24.0     # between the two paths, room for the Vcas divider
-
-
-def placeholder_path(layout):
-    cell = layout.create_cell("path_placeholder")
-    width, height = PLACEHOLDER
-    outline = layout.layer(63, 0)
-    cell.shapes(outline).insert(pya.DBox(0, 0, width, height))
-    pins = {"out": ("TopMetal2", pya.DBox(width - 20, height - 6, width - 14, height))}
-    return cell, pins, {}
+PATH_GAP   = 26.0     # between the two paths, for in, out and the divider
+EDGE_NETS  = ("vcc", "nbias", "vcas", "en", "gnd")
+BUS_NETS   = ("vcc", "nbias", "vcas")
+BUS_WIDTH  = 2.5
+BUS_PITCH  = 4.5
+TRUNK      = 3.0      # width of a Metal3 trunk in the side channel
+TRUNK_PITCH = 5.0
+PIN_ZONE   = 3.0      # beside a path, where pins change layer
 
 
 def load_path(layout):
-    try:
-        import path as path_module
-    except ImportError:
-        return placeholder_path(layout)
-    return path_module.path(layout)
+    """The cell's path with its pins and probes, in um."""
+    import path as path_module
+    cell, pins, probes = path_module.build(layout)
+    dbu = layout.dbu
+    pins = {name: (metal, area.to_dtype(dbu)) for name, (metal, area) in pins.items()}
+    probes = {name: (metal, point.to_dtype(dbu)) for name, (metal, point) in probes.items()}
+    return cell, pins, probes
+
+
+def path_transforms(cell, pins, y0):
+    """A on the west, its in and out edge facing the axis; B is its mirror image.
+
+    The path is flipped upside down when its out pin lies below in, so that out
+    is nearer the combiner and the two RF straps never cross.
+    """
+    bounds = cell.dbbox()
+    flip = pins["out"][1].center().y < pins["in"][1].center().y
+    shift = y0 + (bounds.top if flip else -bounds.bottom)
+    place_a = pya.DCplxTrans(1.0, 0, flip, pya.DVector(-PATH_GAP / 2 - bounds.right, shift))
+    mirror = pya.DCplxTrans(1.0, 180, True, pya.DVector(0, 0))
+    return place_a, mirror * place_a
+
+
+def placeholder_path(layout):
+    """Outline and pins only, for the floor plan before the path is drawn."""
+    cell = layout.create_cell("path_placeholder")
+    cell.shapes(layout.layer(63, 0)).insert(pya.DBox(0, 0, 150, 150))
+    pins = {
+        "out":   ("TopMetal2", pya.DBox(148, 16.1, 150, 19.7)),
+        "in":    ("TopMetal2", pya.DBox(148, 37.5, 150, 41.5)),
+        "gnd":   ("Metal3", pya.DBox(0, 0, 2, 1.3)),
+        "vcas":  ("Metal4", pya.DBox(0, 20.6, 1.8, 22.8)),
+        "vcc":   ("Metal2", pya.DBox(0, 100, 1.0, 101)),
+        "en":    ("Metal2", pya.DBox(0, 110, 1.0, 111)),
+        "nbias": ("Metal2", pya.DBox(0, 120, 1.0, 121)),
+    }
+    return cell, pins, {}
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
+PROBE_LABELS = {
+    # path probe    label in the top cell, A and B
+    "mid":         ("xcella_mid", None),
+    "emit1":       ("xcella_emit1", None),
+    "base1":       ("xcella_base1", "xcellb_base1"),
+    "mirror_base": ("xmirra_base", None),
+    "bias":        ("bias_a", "bias_b"),
+}
+
+
+def zone_stack(canvas, layer, target, x1, x2, y1, y2):
+    """Change a pin's layer beside the path."""
+    if layer != target:
+        canvas.stack(layer, target, x1, y1, x2, y2)
+    else:
+        canvas.box(layer, x1, y1, x2, y2)
+
+
+def route_side(canvas, pins, trans, sign, frame):
+    """in, out and the far-edge pins of one path; sign is -1 for A on the west."""
+    half, bus_y, ports = frame["half"], frame["bus_y"], frame["ports"]
+    suffix = "a" if sign < 0 else "b"
+    corner = trans * frame["bounds"]
+    outer = corner.left if sign < 0 else corner.right
+    inner = corner.right if sign < 0 else corner.left
+
+    # out up to its bar, in down to the bottom edge
+    out = trans * pins["out"][1]
+    given = trans * pins["in"][1]
+    if out.bottom - given.top < TM2_SPACE:
+        raise ValueError("the path's out pin must lie above in by the TopMetal2 space")
+    strap = (inner, inner - sign * RF_WIDTH)
+    canvas.box("TopMetal2", strap[0], out.bottom, strap[1], frame["base"] + RF_WIDTH)
+    canvas.box("TopMetal2", strap[0], 0.0, strap[1], given.top)
+    ports[f"in_{suffix}"] = ("TopMetal2", sum(strap) / 2, 1.0)
+
+    # far-edge pins through the pin zone to trunks, the ring and the edge
+    for net in EDGE_NETS:
+        layer, area = pins[net][0], trans * pins[net][1]
+        near = area.left if sign < 0 else area.right
+        if abs(near - outer) > 1.0:
+            raise ValueError(f"the path's {net} pin is not on its far edge")
+        y1 = min(area.bottom, area.center().y - 0.6)
+        y2 = max(area.top, area.center().y + 0.6)
+        zone = (outer + sign * 0.5, outer + sign * PIN_ZONE)
+        canvas.box(layer, outer, area.bottom, zone[1], area.top)
+        if net in BUS_NETS:
+            index = BUS_NETS.index(net)
+            far = outer + sign * (PIN_ZONE + 1.0 + index * TRUNK_PITCH)
+            trunk = (far, far + sign * TRUNK)
+            zone_stack(canvas, layer, "Metal4", zone[0], zone[1], y1, y2)
+            canvas.box("Metal4", zone[0], y1, trunk[1], y2)
+            canvas.stack("Metal3", "Metal4", trunk[0], y1, trunk[1], y2)
+            bus = (bus_y[index], bus_y[index] + BUS_WIDTH)
+            canvas.box("Metal3", trunk[0], bus[0], trunk[1], y2)
+            canvas.stack("Metal2", "Metal3", trunk[0], bus[0], trunk[1], bus[1])
+            frame["trunks"][net].append(trunk)
+        elif net == "en":
+            zone_stack(canvas, layer, "Metal4", zone[0], zone[1], y1, y2)
+            canvas.box("Metal4", zone[0], y1, sign * half, y2)
+            ports[f"en{suffix}"] = ("Metal4", sign * (half - 0.5), (y1 + y2) / 2)
+        else:
+            zone_stack(canvas, layer, "Metal5", zone[0], zone[1], y1, y2)
+            canvas.box("Metal5", zone[0], y1, sign * half, y2)
+            canvas.stack("Metal1", "Metal5", sign * half, y1, sign * (half - RING_WIDTH), y2)
+
+
 def main():
     combiner_sizes = read_sizes(COMBINER, "combiner")
+    divider_sizes = read_sizes(DIVIDER, "vcas_divider")
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -357,32 +476,66 @@ def main():
     top = layout.create_cell("pa_core")
     canvas = Canvas(layout, top)
 
-    # paths, A drawn and B mirrored about the axis
-    path_cell, pins, probes = load_path(layout)
-    bounds = path_cell.dbbox()
-    margin = RING_WIDTH + 4.0
-    place_a = pya.DCplxTrans(1.0, 0, False, -PATH_GAP / 2 - bounds.right, margin - bounds.bottom)
-    place_b = pya.DCplxTrans(1.0, 180, True, PATH_GAP / 2 + bounds.right, margin - bounds.bottom)
+    # paths over the bias buses
+    try:
+        path_cell, pins, probes = load_path(layout)
+    except ImportError:
+        path_cell, pins, probes = placeholder_path(layout)
+    bus_y = [RING_WIDTH + 2.0 + index * BUS_PITCH for index in range(len(BUS_NETS))]
+    y0 = bus_y[-1] + BUS_WIDTH + 4.0
+    place_a, place_b = path_transforms(path_cell, pins, y0)
     for trans in (place_a, place_b):
         top.insert(pya.DCellInstArray(path_cell.cell_index(), trans))
-    path_top = margin + bounds.height()
+    bounds = path_cell.dbbox()
+    corner = place_a * bounds
 
-    # out pins up to the combiner's bars
-    base = path_top + TM2_SPACE
+    # combiner over the paths
+    base = corner.top + TM2_SPACE
     combiner = draw_combiner(canvas, combiner_sizes, base)
-    for trans, sign in ((place_a, -1), (place_b, 1)):
-        layer, box = pins["out"]
-        pin = trans * box
-        canvas.stack(layer, "TopMetal2", pin.left, pin.bottom, pin.right, pin.top)
-        canvas.box("TopMetal2", pin.left, pin.bottom, pin.right, base + RF_WIDTH)
-        bar_end = sign * (combiner["inner"] + 3.0)
-        canvas.box("TopMetal2", min(pin.left, bar_end), base,
-                   max(pin.right, bar_end), base + RF_WIDTH)
+    channel = PIN_ZONE + 1.0 + len(BUS_NETS) * TRUNK_PITCH + 1.0
+    half = max(-corner.left + channel, combiner["outer"] + CAP_GAP) + RING_WIDTH
+    height = combiner["top"] + 4.0
+
+    # paths routed
+    frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]),
+             "bounds": bounds, "base": base, "trunks": {net: [] for net in BUS_NETS}}
+    route_side(canvas, pins, place_a, -1, frame)
+    route_side(canvas, pins, place_b, 1, frame)
+    ports = frame["ports"]
+
+    # bias buses between the two side channels
+    for index, net in enumerate(BUS_NETS):
+        west, east = frame["trunks"][net]
+        canvas.box("Metal2", min(west), bus_y[index], max(east), bus_y[index] + BUS_WIDTH)
+
+    # Vcas divider on the axis
+    ends = draw_divider(canvas, divider_sizes, y0 + 2.0)
+    gnd, vcas, vcc = ends["gnd"], ends["vcas"], ends["vcc"]
+    canvas.box("Metal1", gnd.left, 0.0, gnd.right, gnd.top)
+    canvas.box("Metal1", vcas.left, vcas.bottom, 4.0, vcas.top)
+    canvas.stack("Metal1", "Metal3", 2.0, vcas.bottom, 4.0, vcas.top)
+    vcas_bus = bus_y[BUS_NETS.index("vcas")]
+    canvas.box("Metal3", 2.0, vcas_bus, 4.0, vcas.top)
+    canvas.stack("Metal2", "Metal3", 2.0, vcas_bus, 4.0, vcas_bus + BUS_WIDTH)
+    canvas.box("Metal1", -4.0, vcc.bottom, vcc.right, vcc.top + 1.2)
+    canvas.stack("Metal1", "Metal3", -4.0, vcc.bottom, -2.0, vcc.top + 1.2)
+    vcc_bus = bus_y[BUS_NETS.index("vcc")]
+    canvas.box("Metal3", -4.0, vcc_bus, -2.0, vcc.top + 1.2)
+    canvas.stack("Metal2", "Metal3", -4.0, vcc_bus, -2.0, vcc_bus + BUS_WIDTH)
+
+    # vcc and nbias down to the bottom edge
+    stub = corner.left + PATH_GAP
+    canvas.box("Metal2", stub, 0.0, stub + 2.0, vcc_bus + BUS_WIDTH)
+    ports["vcc"] = ("Metal2", stub + 1.0, 1.0)
+    nbias_bus = bus_y[BUS_NETS.index("nbias")]
+    stub += 2.0 + TRUNK_PITCH
+    canvas.stack("Metal2", "Metal3", stub, nbias_bus, stub + 2.0, nbias_bus + BUS_WIDTH)
+    canvas.box("Metal3", stub, 0.0, stub + 2.0, nbias_bus + BUS_WIDTH)
+    ports["nbias"] = ("Metal3", stub + 1.0, 1.0)
 
     # substrate ring around everything
-    half = max(PATH_GAP / 2 + bounds.width(), combiner["outer"]) + CAP_GAP + RING_WIDTH
-    height = combiner["top"] + 4.0
     draw_ring(canvas, -half, 0.0, half, height)
+    ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
 
     # C1 halves to the ring
     for side, sign in (("a", -1), ("b", 1)):
@@ -394,14 +547,20 @@ def main():
     bar1, bar2 = combiner["bar"]
     canvas.box("TopMetal2", -half, bar1, -combiner["inner"], bar2)
     canvas.box("TopMetal2", combiner["inner"], bar1, half, bar2)
-
-    # port labels
-    ports = dict(combiner["ports"])
     ports["out_a"] = ("TopMetal2", -half + 1.0, (bar1 + bar2) / 2)
     ports["out_b"] = ("TopMetal2", half - 1.0, (bar1 + bar2) / 2)
-    ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
+
+    # labels, ports and the probed inner nets
     for name, (layer, x, y) in ports.items():
         canvas.label(name, layer, x, y)
+    for probe, names in PROBE_LABELS.items():
+        if probe not in probes:
+            continue
+        layer, point = probes[probe]
+        for name, trans in zip(names, (place_a, place_b)):
+            if name:
+                spot = trans * point
+                canvas.label(name, layer, spot.x, spot.y)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
