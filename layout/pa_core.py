@@ -346,8 +346,9 @@ def draw_divider(canvas, sizes, y):
 # ----------------------------------------------------------------------------
 
 PATH_GAP   = 26.0     # between the two paths, for in, out and the divider
-EDGE_NETS  = ("vcc", "nbias", "vcas", "en", "gnd")
+EDGE_NETS  = ("vcc", "nbias", "en", "gnd")
 BUS_NETS   = ("vcc", "nbias", "vcas")
+TRUNK_NETS = ("vcc", "nbias")
 BUS_WIDTH  = 2.5
 BUS_PITCH  = 4.5
 TRUNK      = 3.0      # width of a Metal3 trunk in the side channel
@@ -379,22 +380,6 @@ def path_transforms(cell, pins, y0):
     return place_a, mirror * place_a
 
 
-def placeholder_path(layout):
-    """Outline and pins only, for the floor plan before the path is drawn."""
-    cell = layout.create_cell("path_placeholder")
-    cell.shapes(layout.layer(63, 0)).insert(pya.DBox(0, 0, 150, 150))
-    pins = {
-        "out":   ("TopMetal2", pya.DBox(148, 16.1, 150, 19.7)),
-        "in":    ("TopMetal2", pya.DBox(148, 37.5, 150, 41.5)),
-        "gnd":   ("Metal3", pya.DBox(0, 0, 2, 1.3)),
-        "vcas":  ("Metal4", pya.DBox(0, 20.6, 1.8, 22.8)),
-        "vcc":   ("Metal2", pya.DBox(0, 100, 1.0, 101)),
-        "en":    ("Metal2", pya.DBox(0, 110, 1.0, 111)),
-        "nbias": ("Metal2", pya.DBox(0, 120, 1.0, 121)),
-    }
-    return cell, pins, {}
-
-
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
@@ -404,7 +389,7 @@ PROBE_LABELS = {
     "mid":         ("xcella_mid", None),
     "emit1":       ("xcella_emit1", None),
     "base1":       ("xcella_base1", "xcellb_base1"),
-    "mirror_base": ("xmirra_base", None),
+    "base":        ("xmirra_base", None),
     "bias":        ("bias_a", "bias_b"),
 }
 
@@ -441,13 +426,12 @@ def route_side(canvas, pins, trans, sign, frame):
         near = area.left if sign < 0 else area.right
         if abs(near - outer) > 1.0:
             raise ValueError(f"the path's {net} pin is not on its far edge")
-        y1 = min(area.bottom, area.center().y - 0.6)
-        y2 = max(area.top, area.center().y + 0.6)
+        y1, y2 = area.bottom, area.top
         zone = (outer + sign * 0.5, outer + sign * PIN_ZONE)
-        canvas.box(layer, outer, area.bottom, zone[1], area.top)
-        if net in BUS_NETS:
+        canvas.box(layer, area.center().x, area.bottom, zone[1], area.top)
+        if net in TRUNK_NETS:
             index = BUS_NETS.index(net)
-            far = outer + sign * (PIN_ZONE + 1.0 + index * TRUNK_PITCH)
+            far = outer + sign * (PIN_ZONE + 1.0 + TRUNK_NETS.index(net) * TRUNK_PITCH)
             trunk = (far, far + sign * TRUNK)
             zone_stack(canvas, layer, "Metal4", zone[0], zone[1], y1, y2)
             canvas.box("Metal4", zone[0], y1, trunk[1], y2)
@@ -465,6 +449,16 @@ def route_side(canvas, pins, trans, sign, frame):
             canvas.box("Metal5", zone[0], y1, sign * half, y2)
             canvas.stack("Metal1", "Metal5", sign * half, y1, sign * (half - RING_WIDTH), y2)
 
+    # vcas from the path's lower edge down to its bus
+    layer, area = pins["vcas"][0], trans * pins["vcas"][1]
+    if abs(area.bottom - corner.bottom) > 1.0:
+        raise ValueError("the path's vcas pin is not on its lower edge")
+    index = BUS_NETS.index("vcas")
+    bus = (bus_y[index], bus_y[index] + BUS_WIDTH)
+    canvas.box(layer, area.left, bus[0], area.right, area.top)
+    canvas.stack("Metal2", layer, area.left, bus[0], area.right, bus[1])
+    frame["trunks"]["vcas"].append((area.left, area.right))
+
 
 def main():
     combiner_sizes = read_sizes(COMBINER, "combiner")
@@ -477,10 +471,7 @@ def main():
     canvas = Canvas(layout, top)
 
     # paths over the bias buses
-    try:
-        path_cell, pins, probes = load_path(layout)
-    except ImportError:
-        path_cell, pins, probes = placeholder_path(layout)
+    path_cell, pins, probes = load_path(layout)
     bus_y = [RING_WIDTH + 2.0 + index * BUS_PITCH for index in range(len(BUS_NETS))]
     y0 = bus_y[-1] + BUS_WIDTH + 4.0
     place_a, place_b = path_transforms(path_cell, pins, y0)
@@ -492,7 +483,7 @@ def main():
     # combiner over the paths
     base = corner.top + TM2_SPACE
     combiner = draw_combiner(canvas, combiner_sizes, base)
-    channel = PIN_ZONE + 1.0 + len(BUS_NETS) * TRUNK_PITCH + 1.0
+    channel = PIN_ZONE + 1.0 + len(TRUNK_NETS) * TRUNK_PITCH + 1.0
     half = max(-corner.left + channel, combiner["outer"] + CAP_GAP) + RING_WIDTH
     height = combiner["top"] + 4.0
 
