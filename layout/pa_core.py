@@ -189,27 +189,14 @@ def top_tab(canvas, cap, target, x1, x2):
     canvas.stack("TopMetal1", "TopMetal2", x1, ty1, x2, ty2)
 
 
-def bottom_tab(canvas, cap, target, x1, x2, lowest="TopMetal2"):
-    """Bottom plate (Metal5) carried to a bar, over x1..x2."""
+def bottom_tab(canvas, cap, target, x1, x2):
+    """Bottom plate (Metal5) carried to a TopMetal2 bar, over x1..x2."""
     ty1, ty2 = target
     if ty2 < cap.y1:
         canvas.box("Metal5", x1, ty1, x2, cap.y1)
     else:
         canvas.box("Metal5", x1, cap.y2, x2, ty2)
-    if lowest == "TopMetal2":
-        canvas.stack("Metal5", "TopMetal2", x1, ty1, x2, ty2)
-    else:
-        canvas.stack(lowest, "Metal5", x1, ty1, x2, ty2)
-
-
-def side_tab(canvas, cap, target, y1, y2, lowest):
-    """Bottom plate (Metal5) carried sideways to a rail below Metal5."""
-    tx1, tx2 = target
-    if tx2 < cap.x1:
-        canvas.box("Metal5", tx1, y1, cap.x1, y2)
-    else:
-        canvas.box("Metal5", cap.x2, y1, tx2, y2)
-    canvas.stack(lowest, "Metal5", tx1, y1, tx2, y2)
+    canvas.stack("Metal5", "TopMetal2", x1, ty1, x2, ty2)
 
 
 # ----------------------------------------------------------------------------
@@ -270,8 +257,8 @@ def draw_combiner(canvas, sizes, base):
         top_tab(canvas, c1, common_bar, c1.x1 + 1.0, c1.x2 - 1.0)
         halves[side] = c1
 
-    outer = c1_edge + slot_c1
-    canvas.box("TopMetal2", -outer, common, outer, common + RF_WIDTH)
+    span = c1_edge + slot_c1
+    canvas.box("TopMetal2", -span, common, span, common + RF_WIDTH)
 
     # output DC block on the axis, rfout at the top edge
     cdc_w, cdc_l = sizes["xcdc"]
@@ -289,11 +276,18 @@ def draw_combiner(canvas, sizes, base):
         canvas.box("TopMetal2", sign * strap, common, sign * (strap + RF_WIDTH), top_edge)
     ports["common"] = ("TopMetal2", -strap - RF_WIDTH / 2, top_edge - 1.0)
 
+    # out bars to the top edge outside the C1 halves, where the coil's ends land
+    riser = span + CAP_GAP
+    for sign, name in ((-1, "out_a"), (1, "out_b")):
+        canvas.box("TopMetal2", sign * inner, base, sign * (riser + RF_WIDTH), base + RF_WIDTH)
+        canvas.box("TopMetal2", sign * riser, base, sign * (riser + RF_WIDTH), top_edge)
+        ports[name] = ("TopMetal2", sign * (riser + RF_WIDTH / 2), top_edge - 1.0)
+
     return {
         "ports": ports,
         "bar": bar,
         "inner": inner,
-        "outer": outer,
+        "outer": riser + RF_WIDTH,
         "top": top_edge,
         "c1": halves,
     }
@@ -528,18 +522,13 @@ def main():
     draw_ring(canvas, -half, 0.0, half, height)
     ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
 
-    # C1 halves to the ring
-    for side, sign in (("a", -1), ("b", 1)):
+    # C1 halves down to the paths' ground sheets, under the out bars
+    for side, trans in (("a", place_a), ("b", place_b)):
         c1 = combiner["c1"][side]
-        ring = (-half, -half + RING_WIDTH) if sign < 0 else (half - RING_WIDTH, half)
-        side_tab(canvas, c1, ring, c1.y1 + 1.0, c1.y2 - 1.0, "Metal1")
-
-    # out bars to the core's edge
-    bar1, bar2 = combiner["bar"]
-    canvas.box("TopMetal2", -half, bar1, -combiner["inner"], bar2)
-    canvas.box("TopMetal2", combiner["inner"], bar1, half, bar2)
-    ports["out_a"] = ("TopMetal2", -half + 1.0, (bar1 + bar2) / 2)
-    ports["out_b"] = ("TopMetal2", half - 1.0, (bar1 + bar2) / 2)
+        sheet = trans * pins["gnd"][1]
+        if c1.x1 < sheet.left or c1.x2 > sheet.right:
+            raise ValueError("C1 does not lie over the path's ground sheet")
+        canvas.box("Metal5", c1.x1 + 1.0, sheet.bottom, c1.x2 - 1.0, c1.y1)
 
     # labels, ports and the probed inner nets
     for name, (layer, x, y) in ports.items():
