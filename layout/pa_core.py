@@ -2,7 +2,6 @@
 # pa_core.py   layout of the drawn PA core
 # ----------------------------------------------------------------------------
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -12,43 +11,16 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import devices as dv
+
 OUTPUT = ROOT / "build" / "gds" / "pa_core.gds"
 COMBINER = ROOT / "circuits" / "combiner.spice"
 DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
 
 # ----------------------------------------------------------------------------
-# Layers and rules
+# Floor plan (um)
 # ----------------------------------------------------------------------------
 
-LAYERS = {
-    "Metal1":    (8, 0),
-    "Via1":      (19, 0),
-    "Metal2":    (10, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2":   (133, 0),
-    "TopMetal2": (134, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-
-# cut side, cut space, enclosure below, enclosure above (um)
-CUT_RULES = {
-    "Via1":    (0.19, 0.29, 0.05, 0.05),
-    "Via2":    (0.19, 0.29, 0.05, 0.05),
-    "Via3":    (0.19, 0.29, 0.05, 0.05),
-    "Via4":    (0.19, 0.29, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.10, 0.42),
-    "TopVia2": (0.90, 1.06, 0.50, 0.50),
-}
-
-GRID       = 0.005
 RF_WIDTH   = 6.0      # TopMetal2 bars of out_a, out_b and common
 TM2_SPACE  = 5.0      # wide-line space of TopMetal2 kept everywhere
 CAP_GAP    = 6.0      # between neighbouring capacitor slots
@@ -63,7 +35,8 @@ SLOT_CDC   = 55.0
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    """Nearest point of the 5 nm drawing grid, in um."""
+    return round(value * 200) / 200
 
 
 # ----------------------------------------------------------------------------
@@ -107,54 +80,31 @@ def need(sizes, names, path):
 # ----------------------------------------------------------------------------
 
 class Canvas:
+    """The helpers of devices.py in um, on one cell."""
+
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.text = {name: layout.layer(pair[0], 25) for name, pair in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                       snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(self.index[layer]).insert(box)
-        return box
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        dv.rect(self.cell, layer, dv.box(x1, y1, x2, y2))
+        return pya.DBox(x1, y1, x2, y2)
 
     def label(self, name, layer, x, y):
-        self.cell.shapes(self.text[layer]).insert(
-            pya.DText(name, pya.DTrans(snap(x), snap(y))))
+        dv.label(self.cell, name, layer, dv.um(snap(x)), dv.um(snap(y)))
 
-    def place(self, device, params, x, y, rotation=0, mirror=False):
-        cell = self.layout.create_cell(device, "SG13_dev", params)
-        trans = pya.DCplxTrans(1.0, rotation, mirror, pya.DVector(snap(x), snap(y)))
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def cuts(self, layer, x1, y1, x2, y2):
-        side, space, below, above = CUT_RULES[layer]
-        margin = max(below, above)
-        pitch = side + space
-        columns = int((x2 - x1 - 2 * margin + space) // pitch)
-        rows = int((y2 - y1 - 2 * margin + space) // pitch)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"{layer} does not fit in {x2 - x1:.2f} x {y2 - y1:.2f} um")
-        x0 = snap((x1 + x2 - columns * pitch + space) / 2)
-        y0 = snap((y1 + y2 - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
-                self.box(layer, x, y, x + side, y + side)
+    def place(self, device, params, x, y, rotation=0):
+        cell = dv.device(self.layout, device, **params)
+        dv.place(self.cell, cell, dv.um(snap(x)), dv.um(snap(y)), rotation)
+        return cell
 
     def stack(self, bottom, top, x1, y1, x2, y2):
         """Metal on every level from bottom to top over one box, with cuts."""
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        low = METALS.index(bottom)
-        high = METALS.index(top)
-        for level in range(low, high + 1):
-            self.box(METALS[level], x1, y1, x2, y2)
-        for level in range(low, high):
-            self.cuts(CUTS[level], x1, y1, x2, y2)
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        dv.via_stack(self.cell, dv.box(x1, y1, x2, y2), bottom, top)
 
 
 # ----------------------------------------------------------------------------
@@ -303,15 +253,16 @@ RING_WIDTH = 2.0
 def draw_ring(canvas, x1, y1, x2, y2):
     """ptap ring on gnd, Metal1 over it."""
     width = RING_WIDTH
-    canvas.place("ptap1", {"w": f"{snap(x2 - x1)}u", "l": f"{width}u"}, x1, y1)
-    canvas.place("ptap1", {"w": f"{snap(x2 - x1)}u", "l": f"{width}u"}, x1, y2 - width)
+    cell = canvas.cell
+    length = dv.um(snap(x2 - x1))
+    dv.tap_row(cell, dv.um(x1), dv.um(y1), length, width=width)
+    dv.tap_row(cell, dv.um(x1), dv.um(y2 - width), length, width=width)
     for x in (x1, x2 - width):
-        canvas.place("ptap1", {"w": f"{width}u", "l": f"{snap(y2 - y1 - 2 * width)}u"},
-                     x, y1 + width)
+        dv.tap_row(cell, dv.um(x), dv.um(y1 + width), dv.um(snap(y2 - y1 - 2 * width)),
+                   vertical=True, width=width)
     for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
                 (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
         canvas.box("Metal1", *box)
-
 
 
 # ----------------------------------------------------------------------------
