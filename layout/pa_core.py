@@ -21,17 +21,30 @@ DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
 # Floor plan (um)
 # ----------------------------------------------------------------------------
 
-RF_WIDTH   = 6.0      # TopMetal2 bars of out_a, out_b and common
-TM2_SPACE  = 5.0      # wide-line space of TopMetal2 kept everywhere
-CAP_GAP    = 6.0      # between neighbouring capacitor slots
-TAB_GAP    = 4.0      # between a plate and the bar that its tab reaches
-PLATE_EDGE = 0.6      # Metal5 around the MIM in the kit's cmim cell
+RF_WIDTH    = 6.0      # TopMetal2 bars of out_a, out_b and common
+TM2_SPACE   = 5.0      # wide-line space of TopMetal2, kept everywhere
+CAP_GAP     = 6.0      # between neighbouring capacitor slots
+TAB_GAP     = 4.0      # between a plate and the bar that its tab reaches
+PLATE_EDGE  = 0.6      # Metal5 around the MIM in the kit's cmim cell
+RING_WIDTH  = 2.0
+PATH_GAP    = 26.0     # between the two paths, for in, out and the divider
+BUS_WIDTH   = 2.5
+BUS_PITCH   = 4.5
+TRUNK       = 3.0      # Metal3 trunks in the side channels
+TRUNK_PITCH = 5.0
+PIN_ZONE    = 3.0      # beside a path, where its pins change layer
 
-# capacitor slots, 1.5 times today's area, so a new size redraws in place
-SLOT_C1    = 22.0
-SLOT_C2    = 22.0
-SLOT_C3    = 14.5
-SLOT_CDC   = 55.0
+# Capacitor slots hold 1.5 times the area of the present sizes, so a new size
+# redraws in place. A cap larger than its slot widens the slot.
+SLOT_C1     = 22.0
+SLOT_C2     = 25.5
+SLOT_C3     = 14.5
+SLOT_CDC    = 55.0
+
+# pins of the path
+EDGE_NETS   = ("vcc", "nbias", "en", "gnd")
+BUS_NETS    = ("vcc", "nbias", "vcas")
+TRUNK_NETS  = ("vcc", "nbias")
 
 
 def snap(value):
@@ -119,14 +132,6 @@ class Cap:
         self.x1, self.y1 = snap(x), snap(y)
         self.x2, self.y2 = self.x1 + self.w, self.y1 + self.l
         canvas.place("cmim", {"w": f"{self.w}u", "l": f"{self.l}u"}, self.x1, self.y1)
-
-    @property
-    def xc(self):
-        return (self.x1 + self.x2) / 2
-
-    @property
-    def yc(self):
-        return (self.y1 + self.y2) / 2
 
 
 def top_tab(canvas, cap, target, x1, x2):
@@ -247,9 +252,6 @@ def draw_combiner(canvas, sizes, base):
 # Substrate ring
 # ----------------------------------------------------------------------------
 
-RING_WIDTH = 2.0
-
-
 def draw_ring(canvas, x1, y1, x2, y2):
     """ptap ring on gnd, Metal1 over it."""
     width = RING_WIDTH
@@ -289,17 +291,6 @@ def draw_divider(canvas, sizes, y):
 # ----------------------------------------------------------------------------
 # Paths
 # ----------------------------------------------------------------------------
-
-PATH_GAP   = 26.0     # between the two paths, for in, out and the divider
-EDGE_NETS  = ("vcc", "nbias", "en", "gnd")
-BUS_NETS   = ("vcc", "nbias", "vcas")
-TRUNK_NETS = ("vcc", "nbias")
-BUS_WIDTH  = 2.5
-BUS_PITCH  = 4.5
-TRUNK      = 3.0      # width of a Metal3 trunk in the side channel
-TRUNK_PITCH = 5.0
-PIN_ZONE   = 3.0      # beside a path, where pins change layer
-
 
 def load_path(layout):
     """The cell's path with its pins and probes, in um."""
