@@ -354,6 +354,8 @@ def route_side(canvas, pins, trans, sign, frame):
     strap = (inner, inner - sign * RF_WIDTH)
     canvas.box("TopMetal2", strap[0], out.bottom, strap[1], frame["base"] + RF_WIDTH)
     canvas.box("TopMetal2", strap[0], 0.0, strap[1], given.top)
+    for pin in (out, given):
+        canvas.box("TopMetal2", pin.center().x, pin.bottom, strap[1], pin.top)
     ports[f"in_{suffix}"] = ("TopMetal2", sum(strap) / 2, 1.0)
 
     # far-edge pins through the pin zone to trunks, the ring and the edge
@@ -477,7 +479,7 @@ def main():
         canvas.label(name, layer, x, y)
     for probe, names in PROBE_LABELS.items():
         if probe not in probes:
-            continue
+            raise ValueError(f"the path has no probe {probe}")
         layer, point = probes[probe]
         for name, trans in zip(names, (place_a, place_b)):
             if name:
