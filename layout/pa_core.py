@@ -220,9 +220,10 @@ def draw_combiner(canvas, sizes, base):
     cdc = Cap(canvas, (cdc_w, cdc_l), -cdc_w / 2, common + RF_WIDTH + TAB_GAP + PLATE_EDGE)
     reach = min(cdc_w / 2 - 1.0, c3_edge - 2.0)
     top_tab(canvas, cdc, common_bar, -reach, reach)
-    top_edge = cdc.y1 + slot_cdc + PLATE_EDGE + TAB_GAP + RF_WIDTH
-    rfout = (top_edge - RF_WIDTH, top_edge)
-    bottom_tab(canvas, cdc, rfout, -RF_WIDTH, RF_WIDTH)
+    pad = cdc.y1 + slot_cdc + PLATE_EDGE + TAB_GAP
+    top_edge = pad + RF_WIDTH + TAB_GAP
+    bottom_tab(canvas, cdc, (pad, pad + RF_WIDTH), -RF_WIDTH, RF_WIDTH)
+    canvas.box("TopMetal2", -RF_WIDTH, pad, RF_WIDTH, top_edge)
     ports["rfout"] = ("TopMetal2", 0.0, top_edge - 1.0)
 
     # common carried to the top edge beside the DC block, one strap a side
@@ -423,7 +424,7 @@ def main():
     combiner = draw_combiner(canvas, combiner_sizes, base)
     channel = PIN_ZONE + 1.0 + len(TRUNK_NETS) * TRUNK_PITCH + 1.0
     half = max(-corner.left + channel, combiner["outer"] + CAP_GAP) + RING_WIDTH
-    height = combiner["top"] + 4.0
+    height = combiner["top"]
 
     # paths routed
     frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]),
