@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= top
 CORNER  ?= tt
 
-.PHONY: all design layout test pytest signoff sim pending clean
+.PHONY: all design test pytest signoff sim pending clean
 
 all: design signoff
 
@@ -16,6 +16,7 @@ design:
 	$(PYTHON) design/combiner.py
 
 # drawn core from the kit's PCells
+.PHONY: layout
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 
