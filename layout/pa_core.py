@@ -1,0 +1,496 @@
+# ----------------------------------------------------------------------------
+# pa_core.py   layout of the drawn PA core
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import devices as dv
+
+OUTPUT = ROOT / "build" / "gds" / "pa_core.gds"
+COMBINER = ROOT / "circuits" / "combiner.spice"
+DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
+
+# ----------------------------------------------------------------------------
+# Floor plan (um)
+# ----------------------------------------------------------------------------
+
+RF_WIDTH    = 6.0      # TopMetal2 bars of out_a, out_b and common
+TM2_SPACE   = 5.0      # wide-line space of TopMetal2, kept everywhere
+CAP_GAP     = 6.0      # between neighbouring capacitor slots
+TAB_GAP     = 4.0      # between a plate and the bar that its tab reaches
+PLATE_EDGE  = 0.6      # Metal5 around the MIM in the kit's cmim cell
+RING_WIDTH  = 2.0
+PATH_GAP    = 26.0     # between the two paths, for in, out and the divider
+BUS_WIDTH   = 2.5
+BUS_PITCH   = 4.5
+TRUNK       = 3.0      # Metal3 trunks in the side channels
+TRUNK_PITCH = 5.0
+PIN_ZONE    = 3.0      # beside a path, where its pins change layer
+
+# Capacitor slots hold 1.5 times the area of the present sizes, so a new size
+# redraws in place. A cap larger than its slot widens the slot.
+SLOT_C1     = 22.0
+SLOT_C2     = 25.5
+SLOT_C3     = 14.5
+SLOT_CDC    = 55.0
+
+# pins of the path
+EDGE_NETS   = ("vcc", "nbias", "en", "gnd")
+BUS_NETS    = ("vcc", "nbias", "vcas")
+TRUNK_NETS  = ("vcc", "nbias")
+
+
+def snap(value):
+    """Nearest point of the 5 nm drawing grid, in um."""
+    return round(value * 200) / 200
+
+
+# ----------------------------------------------------------------------------
+# Sizes from the schematic
+# ----------------------------------------------------------------------------
+
+SIZE_LINE = re.compile(
+    r"^\s*(x\w+)\s+.*?\b(cap_cmim|rppd)\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
+
+
+def read_sizes(path, subckt):
+    """w and l in um of every cap_cmim and rppd in one subcircuit."""
+    sizes = {}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside:
+            match = SIZE_LINE.match(line)
+            if match:
+                name = match.group(1).lower()
+                if name in sizes:
+                    raise ValueError(f"{path}: {name} appears twice")
+                sizes[name] = (float(match.group(3)), float(match.group(4)))
+    if not sizes:
+        raise ValueError(f"{path}: no sized devices in {subckt}")
+    return sizes
+
+
+def need(sizes, names, path):
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    """The helpers of devices.py in um, on one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        dv.rect(self.cell, layer, dv.box(x1, y1, x2, y2))
+        return pya.DBox(x1, y1, x2, y2)
+
+    def label(self, name, layer, x, y):
+        dv.label(self.cell, name, layer, dv.um(snap(x)), dv.um(snap(y)))
+
+    def place(self, device, params, x, y, rotation=0):
+        cell = dv.device(self.layout, device, **params)
+        dv.place(self.cell, cell, dv.um(snap(x)), dv.um(snap(y)), rotation)
+        return cell
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal on every level from bottom to top over one box, with cuts."""
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        dv.via_stack(self.cell, dv.box(x1, y1, x2, y2), bottom, top)
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+class Cap:
+    """A cap_cmim with its MIM box in core coordinates."""
+
+    def __init__(self, canvas, size, x, y):
+        self.w, self.l = size
+        self.x1, self.y1 = snap(x), snap(y)
+        self.x2, self.y2 = self.x1 + self.w, self.y1 + self.l
+        canvas.place("cmim", {"w": f"{self.w}u", "l": f"{self.l}u"}, self.x1, self.y1)
+
+
+def top_tab(canvas, cap, target, x1, x2):
+    """Top plate (TopMetal1) carried to a TopMetal2 bar, over x1..x2."""
+    ty1, ty2 = target
+    if ty2 < cap.y1:
+        canvas.box("TopMetal1", x1, ty1, x2, cap.y1 + 1.0)
+    else:
+        canvas.box("TopMetal1", x1, cap.y2 - 1.0, x2, ty2)
+    canvas.stack("TopMetal1", "TopMetal2", x1, ty1, x2, ty2)
+
+
+def bottom_tab(canvas, cap, target, x1, x2):
+    """Bottom plate (Metal5) carried to a TopMetal2 bar, over x1..x2."""
+    ty1, ty2 = target
+    if ty2 < cap.y1:
+        canvas.box("Metal5", x1, ty1, x2, cap.y1)
+    else:
+        canvas.box("Metal5", x1, cap.y2, x2, ty2)
+    canvas.stack("Metal5", "TopMetal2", x1, ty1, x2, ty2)
+
+
+# ----------------------------------------------------------------------------
+# Combiner
+# ----------------------------------------------------------------------------
+
+def slot(size, reserve):
+    return max(reserve, *size)
+
+
+def draw_combiner(canvas, sizes, base):
+    """Combiner above the cells' out pins, bars and tabs on TopMetal2."""
+    need(sizes, ["xc1a", "xc1b", "xc2", "xc3a", "xc3b", "xcdc", "xriso"], COMBINER)
+    ports = {}
+
+    # slots
+    slot_c1 = slot(sizes["xc1a"], SLOT_C1)
+    slot_c2 = slot(sizes["xc2"], SLOT_C2)
+    slot_c3 = slot(sizes["xc3a"], SLOT_C3)
+    slot_cdc = slot(sizes["xcdc"], SLOT_CDC)
+    row_height = max(slot_c1, slot_c2, slot_c3)
+
+    # out bars and the isolation resistor between them
+    riso_w, riso_l = sizes["xriso"]
+    inner = max(TM2_SPACE / 2, riso_l / 2 + 1.0)
+    bar = (base, base + RF_WIDTH)
+    middle = base + RF_WIDTH / 2
+    canvas.place("rppd", {"w": f"{riso_w}u", "l": f"{riso_l}u"},
+                 riso_l / 2, middle - riso_w / 2, rotation=90)
+    pad = max(riso_w - 0.04, 3.0) / 2
+    for sign in (-1, 1):
+        strip = riso_l / 2 + 0.13
+        canvas.box("Metal1", sign * strip, middle - pad, sign * (inner + 3.0), middle + pad)
+        canvas.stack("Metal1", "TopMetal2", sign * inner, base, sign * (inner + 3.0), base + RF_WIDTH)
+
+    # capacitor row
+    row = base + RF_WIDTH + TAB_GAP + PLATE_EDGE
+    common = row + row_height + PLATE_EDGE + TAB_GAP
+    common_bar = (common, common + RF_WIDTH)
+
+    c2 = Cap(canvas, sizes["xc2"], -sizes["xc2"][0] / 2, row)
+    canvas.box("TopMetal1", c2.x1 + 1.0, base, -inner, c2.y1 + 1.0)
+    canvas.box("Metal5", inner, base, c2.x2 - 1.0, c2.y1)
+
+    c3_edge = slot_c2 / 2 + CAP_GAP
+    c1_edge = c3_edge + slot_c3 + CAP_GAP
+    halves = {}
+    for sign, side in ((-1, "a"), (1, "b")):
+        w3, l3 = sizes[f"xc3{side}"]
+        x3 = -c3_edge - w3 if sign < 0 else c3_edge
+        c3 = Cap(canvas, (w3, l3), x3, row)
+        top_tab(canvas, c3, bar, c3.x1 + 1.0, c3.x2 - 1.0)
+        bottom_tab(canvas, c3, common_bar, c3.x1 + 1.0, c3.x2 - 1.0)
+
+        w1, l1 = sizes[f"xc1{side}"]
+        x1 = -c1_edge - w1 if sign < 0 else c1_edge
+        c1 = Cap(canvas, (w1, l1), x1, row)
+        top_tab(canvas, c1, common_bar, c1.x1 + 1.0, c1.x2 - 1.0)
+        halves[side] = c1
+
+    span = c1_edge + slot_c1
+    canvas.box("TopMetal2", -span, common, span, common + RF_WIDTH)
+
+    # output DC block on the axis, rfout at the top edge
+    cdc_w, cdc_l = sizes["xcdc"]
+    cdc = Cap(canvas, (cdc_w, cdc_l), -cdc_w / 2, common + RF_WIDTH + TAB_GAP + PLATE_EDGE)
+    reach = min(cdc_w / 2 - 1.0, c3_edge - 2.0)
+    top_tab(canvas, cdc, common_bar, -reach, reach)
+    pad = cdc.y1 + slot_cdc + PLATE_EDGE + TAB_GAP
+    top_edge = pad + RF_WIDTH + TAB_GAP
+    bottom_tab(canvas, cdc, (pad, pad + RF_WIDTH), -RF_WIDTH, RF_WIDTH)
+    canvas.box("TopMetal2", -RF_WIDTH, pad, RF_WIDTH, top_edge)
+    ports["rfout"] = ("TopMetal2", 0.0, top_edge - 1.0)
+
+    # common carried to the top edge beside the DC block, one strap a side
+    strap = max(slot_cdc, cdc_w) / 2 + CAP_GAP
+    for sign in (-1, 1):
+        canvas.box("TopMetal2", sign * strap, common, sign * (strap + RF_WIDTH), top_edge)
+    ports["common"] = ("TopMetal2", -strap - RF_WIDTH / 2, top_edge - 1.0)
+
+    # out bars to the top edge outside the C1 halves, where the coil's ends land
+    riser = span + CAP_GAP
+    for sign, name in ((-1, "out_a"), (1, "out_b")):
+        canvas.box("TopMetal2", sign * inner, base, sign * (riser + RF_WIDTH), base + RF_WIDTH)
+        canvas.box("TopMetal2", sign * riser, base, sign * (riser + RF_WIDTH), top_edge)
+        ports[name] = ("TopMetal2", sign * (riser + RF_WIDTH / 2), top_edge - 1.0)
+
+    return {
+        "ports": ports,
+        "bar": bar,
+        "inner": inner,
+        "outer": riser + RF_WIDTH,
+        "top": top_edge,
+        "c1": halves,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Substrate ring
+# ----------------------------------------------------------------------------
+
+def draw_ring(canvas, x1, y1, x2, y2):
+    """ptap ring on gnd, Metal1 over it."""
+    width = RING_WIDTH
+    cell = canvas.cell
+    length = dv.um(snap(x2 - x1))
+    dv.tap_row(cell, dv.um(x1), dv.um(y1), length, width=width)
+    dv.tap_row(cell, dv.um(x1), dv.um(y2 - width), length, width=width)
+    for x in (x1, x2 - width):
+        dv.tap_row(cell, dv.um(x), dv.um(y1 + width), dv.um(snap(y2 - y1 - 2 * width)),
+                   vertical=True, width=width)
+    for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        canvas.box("Metal1", *box)
+
+
+# ----------------------------------------------------------------------------
+# Vcas divider
+# ----------------------------------------------------------------------------
+
+def draw_divider(canvas, sizes, y):
+    """Both rppd on the axis, rbot under rtop; returns their Metal1 ends."""
+    need(sizes, ["xrtop", "xrbot"], DIVIDER)
+    bottom_w, bottom_l = sizes["xrbot"]
+    top_w, top_l = sizes["xrtop"]
+    canvas.place("rppd", {"w": f"{bottom_w}u", "l": f"{bottom_l}u"}, -bottom_w / 2, y)
+    y_top = y + bottom_l + 2.5
+    canvas.place("rppd", {"w": f"{top_w}u", "l": f"{top_l}u"}, -top_w / 2, y_top)
+
+    # heads are kept 1.6 um apart, a closer pair fails Gat.b
+    half = min(bottom_w, top_w) / 2 - 0.02
+    joint = canvas.box("Metal1", -half, y + bottom_l + 0.13, half, y_top - 0.13)
+    gnd = pya.DBox(-bottom_w / 2 + 0.02, y - 0.43, bottom_w / 2 - 0.02, y - 0.13)
+    vcc = pya.DBox(-top_w / 2 + 0.02, y_top + top_l + 0.13, top_w / 2 - 0.02, y_top + top_l + 0.43)
+    return {"gnd": gnd, "vcas": joint, "vcc": vcc}
+
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+def load_path(layout):
+    """The cell's path with its pins and probes, in um."""
+    import path as path_module
+    cell, pins, probes = path_module.build(layout)
+    dbu = layout.dbu
+    pins = {name: (metal, area.to_dtype(dbu)) for name, (metal, area) in pins.items()}
+    probes = {name: (metal, point.to_dtype(dbu)) for name, (metal, point) in probes.items()}
+    return cell, pins, probes
+
+
+def path_transforms(cell, pins, y0):
+    """A on the west, its in and out edge facing the axis; B is its mirror image.
+
+    The path is flipped upside down when its out pin lies below in, so that out
+    is nearer the combiner and the two RF straps never cross.
+    """
+    bounds = cell.dbbox()
+    flip = pins["out"][1].center().y < pins["in"][1].center().y
+    shift = y0 + (bounds.top if flip else -bounds.bottom)
+    place_a = pya.DCplxTrans(1.0, 0, flip, pya.DVector(-PATH_GAP / 2 - bounds.right, shift))
+    mirror = pya.DCplxTrans(1.0, 180, True, pya.DVector(0, 0))
+    return place_a, mirror * place_a
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+PROBE_LABELS = {
+    # path probe    label in the top cell, A and B
+    "mid":         ("xcella_mid", None),
+    "emit1":       ("xcella_emit1", None),
+    "base1":       ("xcella_base1", "xcellb_base1"),
+    "base":        ("xmirra_base", None),
+    "bias":        ("bias_a", "bias_b"),
+}
+
+
+def zone_stack(canvas, layer, target, x1, x2, y1, y2):
+    """Change a pin's layer beside the path."""
+    if layer != target:
+        canvas.stack(layer, target, x1, y1, x2, y2)
+    else:
+        canvas.box(layer, x1, y1, x2, y2)
+
+
+def route_side(canvas, pins, trans, sign, frame):
+    """in, out and the far-edge pins of one path; sign is -1 for A on the west."""
+    half, bus_y, ports = frame["half"], frame["bus_y"], frame["ports"]
+    suffix = "a" if sign < 0 else "b"
+    corner = trans * frame["bounds"]
+    outer = corner.left if sign < 0 else corner.right
+    inner = corner.right if sign < 0 else corner.left
+
+    # out up to its bar, in down to the bottom edge
+    out = trans * pins["out"][1]
+    given = trans * pins["in"][1]
+    if out.bottom - given.top < TM2_SPACE:
+        raise ValueError("the path's out pin must lie above in by the TopMetal2 space")
+    strap = (inner, inner - sign * RF_WIDTH)
+    canvas.box("TopMetal2", strap[0], out.bottom, strap[1], frame["base"] + RF_WIDTH)
+    canvas.box("TopMetal2", strap[0], 0.0, strap[1], given.top)
+    for pin in (out, given):
+        canvas.box("TopMetal2", pin.center().x, pin.bottom, strap[1], pin.top)
+    ports[f"in_{suffix}"] = ("TopMetal2", sum(strap) / 2, 1.0)
+
+    # far-edge pins through the pin zone to trunks, the ring and the edge
+    for net in EDGE_NETS:
+        layer, area = pins[net][0], trans * pins[net][1]
+        near = area.left if sign < 0 else area.right
+        if abs(near - outer) > 1.0:
+            raise ValueError(f"the path's {net} pin is not on its far edge")
+        y1, y2 = area.bottom, area.top
+        zone = (outer + sign * 0.5, outer + sign * PIN_ZONE)
+        canvas.box(layer, area.center().x, area.bottom, zone[1], area.top)
+        if net in TRUNK_NETS:
+            index = BUS_NETS.index(net)
+            far = outer + sign * (PIN_ZONE + 1.0 + TRUNK_NETS.index(net) * TRUNK_PITCH)
+            trunk = (far, far + sign * TRUNK)
+            zone_stack(canvas, layer, "Metal4", zone[0], zone[1], y1, y2)
+            canvas.box("Metal4", zone[0], y1, trunk[1], y2)
+            canvas.stack("Metal3", "Metal4", trunk[0], y1, trunk[1], y2)
+            bus = (bus_y[index], bus_y[index] + BUS_WIDTH)
+            canvas.box("Metal3", trunk[0], bus[0], trunk[1], y2)
+            canvas.stack("Metal2", "Metal3", trunk[0], bus[0], trunk[1], bus[1])
+            frame["trunks"][net].append(trunk)
+        elif net == "en":
+            zone_stack(canvas, layer, "Metal4", zone[0], zone[1], y1, y2)
+            canvas.box("Metal4", zone[0], y1, sign * half, y2)
+            ports[f"en{suffix}"] = ("Metal4", sign * (half - 0.5), (y1 + y2) / 2)
+        else:
+            zone_stack(canvas, layer, "Metal5", zone[0], zone[1], y1, y2)
+            canvas.box("Metal5", zone[0], y1, sign * half, y2)
+            canvas.stack("Metal1", "Metal5", sign * half, y1, sign * (half - RING_WIDTH), y2)
+
+    # vcas from the path's lower edge down to its bus
+    layer, area = pins["vcas"][0], trans * pins["vcas"][1]
+    if abs(area.bottom - corner.bottom) > 1.0:
+        raise ValueError("the path's vcas pin is not on its lower edge")
+    index = BUS_NETS.index("vcas")
+    bus = (bus_y[index], bus_y[index] + BUS_WIDTH)
+    canvas.box(layer, area.left, bus[0], area.right, area.top)
+    canvas.stack("Metal2", layer, area.left, bus[0], area.right, bus[1])
+    frame["trunks"]["vcas"].append((area.left, area.right))
+
+
+def main():
+    combiner_sizes = read_sizes(COMBINER, "combiner")
+    divider_sizes = read_sizes(DIVIDER, "vcas_divider")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("pa_core")
+    canvas = Canvas(layout, top)
+
+    # paths over the bias buses
+    path_cell, pins, probes = load_path(layout)
+    bus_y = [RING_WIDTH + 2.0 + index * BUS_PITCH for index in range(len(BUS_NETS))]
+    y0 = bus_y[-1] + BUS_WIDTH + 4.0
+    place_a, place_b = path_transforms(path_cell, pins, y0)
+    for trans in (place_a, place_b):
+        top.insert(pya.DCellInstArray(path_cell.cell_index(), trans))
+    bounds = path_cell.dbbox()
+    corner = place_a * bounds
+
+    # combiner over the paths
+    base = corner.top + TM2_SPACE
+    combiner = draw_combiner(canvas, combiner_sizes, base)
+    channel = PIN_ZONE + 1.0 + len(TRUNK_NETS) * TRUNK_PITCH + 1.0
+    half = max(-corner.left + channel, combiner["outer"] + CAP_GAP) + RING_WIDTH
+    height = combiner["top"]
+
+    # paths routed
+    frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]),
+             "bounds": bounds, "base": base, "trunks": {net: [] for net in BUS_NETS}}
+    route_side(canvas, pins, place_a, -1, frame)
+    route_side(canvas, pins, place_b, 1, frame)
+    ports = frame["ports"]
+
+    # bias buses between the two side channels
+    for index, net in enumerate(BUS_NETS):
+        west, east = frame["trunks"][net]
+        canvas.box("Metal2", min(west), bus_y[index], max(east), bus_y[index] + BUS_WIDTH)
+
+    # Vcas divider on the axis
+    ends = draw_divider(canvas, divider_sizes, y0 + 2.0)
+    gnd, vcas, vcc = ends["gnd"], ends["vcas"], ends["vcc"]
+    canvas.box("Metal1", gnd.left, 0.0, gnd.right, gnd.top)
+    canvas.box("Metal1", vcas.left, vcas.bottom, 4.0, vcas.top)
+    canvas.stack("Metal1", "Metal3", 2.0, vcas.bottom, 4.0, vcas.top)
+    vcas_bus = bus_y[BUS_NETS.index("vcas")]
+    canvas.box("Metal3", 2.0, vcas_bus, 4.0, vcas.top)
+    canvas.stack("Metal2", "Metal3", 2.0, vcas_bus, 4.0, vcas_bus + BUS_WIDTH)
+    canvas.box("Metal1", -4.0, vcc.bottom, vcc.right, vcc.top + 1.2)
+    canvas.stack("Metal1", "Metal3", -4.0, vcc.bottom, -2.0, vcc.top + 1.2)
+    vcc_bus = bus_y[BUS_NETS.index("vcc")]
+    canvas.box("Metal3", -4.0, vcc_bus, -2.0, vcc.top + 1.2)
+    canvas.stack("Metal2", "Metal3", -4.0, vcc_bus, -2.0, vcc_bus + BUS_WIDTH)
+
+    # vcc and nbias down to the bottom edge
+    stub = corner.left + PATH_GAP
+    canvas.box("Metal2", stub, 0.0, stub + 2.0, vcc_bus + BUS_WIDTH)
+    ports["vcc"] = ("Metal2", stub + 1.0, 1.0)
+    nbias_bus = bus_y[BUS_NETS.index("nbias")]
+    stub += 2.0 + TRUNK_PITCH
+    canvas.stack("Metal2", "Metal3", stub, nbias_bus, stub + 2.0, nbias_bus + BUS_WIDTH)
+    canvas.box("Metal3", stub, 0.0, stub + 2.0, nbias_bus + BUS_WIDTH)
+    ports["nbias"] = ("Metal3", stub + 1.0, 1.0)
+
+    # substrate ring around everything
+    draw_ring(canvas, -half, 0.0, half, height)
+    ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
+
+    # C1 halves down to the paths' ground sheets, under the out bars
+    for side, trans in (("a", place_a), ("b", place_b)):
+        c1 = combiner["c1"][side]
+        sheet = trans * pins["gnd"][1]
+        if c1.x1 < sheet.left or c1.x2 > sheet.right:
+            raise ValueError("C1 does not lie over the path's ground sheet")
+        canvas.box("Metal5", c1.x1 + 1.0, sheet.bottom, c1.x2 - 1.0, c1.y1)
+
+    # labels, ports and the probed inner nets
+    for name, (layer, x, y) in ports.items():
+        canvas.label(name, layer, x, y)
+    for probe, names in PROBE_LABELS.items():
+        if probe not in probes:
+            raise ValueError(f"the path has no probe {probe}")
+        layer, point = probes[probe]
+        for name, trans in zip(names, (place_a, place_b)):
+            if name:
+                spot = trans * point
+                canvas.label(name, layer, spot.x, spot.y)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT.relative_to(ROOT)}, {2 * half:.1f} x {height:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
