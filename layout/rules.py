@@ -154,7 +154,9 @@ def spacing_margin(layout, top, rule):
 
     search = int(round((rule.space + SEARCH) / layout.dbu))
     run = int(round(rule.run / layout.dbu)) + 1
-    pairs = metal.separation_check(wide, search, False, db.Region.Projection, None, run, None)
+    # Unshielded, because the wide part lies inside the metal and its own
+    # edges would otherwise shield every pair of wide lines.
+    pairs = metal.separation_check(wide, search, False, db.Region.Projection, None, run, None, False)
     if pairs.is_empty():
         return SEARCH, None
     least = min(pairs.each(), key=lambda pair: pair.distance())

@@ -79,6 +79,12 @@ def test_spacing_violation_in_both_orders(tmp_path, wide_first):
     assert margin == pytest.approx(0.20 - 0.24, abs=1e-3)
 
 
+def test_spacing_between_two_wide_lines(tmp_path):
+    layout, top = rules.open_top(write_layout(tmp_path / "t.gds", {METAL2: [(0, 0, 1, 5), (1.2, 0, 2.2, 5)]}))
+    margin, _ = rules.spacing_margin(layout, top, RULE)
+    assert margin == pytest.approx(0.20 - 0.24, abs=1e-3)
+
+
 def test_spacing_ignores_a_short_run_and_narrow_pairs(tmp_path):
     # 0.5 um of parallel run is under the rule's 1 um
     short = write_layout(tmp_path / "s.gds", {METAL2: [(0, 0, 1, 5), (1.2, 4.5, 1.4, 6)]})
