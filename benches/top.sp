@@ -27,10 +27,10 @@ xdut   rfin rfout det ena enb vcc 0  pa_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(source) v(det)
+save v(rfout) v(source) v(det) v(vcc)
 * The tone is read from 300 ns, because the cells reach full current only
 * about 200 ns after the supply ramp at ss_cold.
 tran 5p 310n 300n 5p uic
-wrdata top.dat v(source) v(rfout) v(det)
+wrdata top.dat v(source) v(rfout) v(det) v(vcc)
 .endc
 .end

@@ -4,16 +4,17 @@
 *
 * This file is typed out by design/combiner.py. Change the script and
 * write it again. The values hold only with coupled_coil
-* lx=1.137n k=0.05 and an inductor_q10 Lfeed of l=3.0n at common.
+* lx=0.918n k=0.30 and an inductor_q10 Lfeed of l=1.500n at common. Wire loads
+* come from the extracted core and are left out here.
 
 .subckt combiner common out_a out_b rfout gnd
 
 * shunt at the common port
-xc1a  common gnd    cap_cmim w=17.95u l=17.95u       ;  486.2 fF, half of C1, CA plus the susceptance of Lfeed
-xc1b  common gnd    cap_cmim w=17.95u l=17.95u       ;  486.2 fF, other half, mirrored about the axis
+xc1a  common gnd    cap_cmim w=11.85u l=11.85u       ;  212.5 fF, half of C1, resonates Lfeed above the band
+xc1b  common gnd    cap_cmim w=11.85u l=11.85u       ;  212.5 fF, other half, mirrored about the axis
 
 * odd-mode resonator
-xc2   out_a  out_b  cap_cmim w=14.75u l=14.75u       ;  328.7 fF, CB plus the coil resonator, less half the port load
+xc2   out_a  out_b  cap_cmim w=20.70u l=20.70u       ;  646.0 fF, CB plus the coil resonator, less half the port load
 
 * second-harmonic trap
 xc3a  out_a  common cap_cmim w=11.85u l=11.85u       ;  212.5 fF, trap with the branch L3 at 10 GHz
@@ -24,10 +25,5 @@ xcdc  common rfout  cap_cmim w=44.75u l=44.75u       ; 3011.0 fF, DC block, unde
 
 * isolation
 xriso out_a  out_b  gnd rppd w=4.00u l=1.27u         ; 2 Z0, 100 ohm at tt
-
-* wire loads
-xcw_out_a   out_a  gnd cparasitic c=20f
-xcw_out_b   out_b  gnd cparasitic c=20f
-xcw_common  common gnd cparasitic c=30f
 
 .ends combiner

@@ -52,12 +52,3 @@ racb  nb2   common {rac}
 lbypb nb2   common {lbyp}
 kab   la    lb     {kser}
 .ends coupled_coil
-
-* ----------------------------------------------------------------------------
-* combiner coil and supply feed, as placed beside the core
-* ----------------------------------------------------------------------------
-
-.subckt output_inductors out_a out_b common vcc
-xcoil  out_a out_b common  coupled_coil lx=1.137n k=0.05 rdc=0.3
-xfeed  common vcc          inductor_q10 l=3.0n rdc=0.3
-.ends output_inductors

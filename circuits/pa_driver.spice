@@ -19,4 +19,7 @@ xref    nbias vcc gnd                           bias_ref
 * output detector
 xdet    rfout nbias det vcc gnd                 detector
 
+* supply bypass
+xbyp    vcc   gnd                               supply_bypass
+
 .ends pa_driver

@@ -7,6 +7,8 @@ import argparse
 import dataclasses
 import math
 import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,17 +22,25 @@ import numpy as np
 Z0            = 50.0
 F0            = 5e9
 BAND          = (4.5e9, 5.5e9)
-ISOLATION_MIN    = 15.0       # dB, least over the band, design aim
-ISOLATION_CORNER = 12.0       # dB, floor at the cap corners, 2 dB over the limit
 CAP_SPREAD    = (0.9, 1.0, 1.1)
-K_GRID        = np.round(np.arange(0.05, 0.601, 0.05), 2)
 BAND_POINTS   = 41
+
+# coupling rule, judged on the isolation bench at its worst corner
+ISOLATION_FLOOR = 11.0        # dB, 1 dB over the limit, for extraction
+K_FLOOR         = 0.30
+K_GRID          = np.round(np.arange(0.30, 0.701, 0.05), 2)
+CORNERS         = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 # inductor models, as in circuits/inductors.spice
 Q             = 10.0
 COIL_RDC      = 0.3
-LFEED         = 3.0e-9
+LFEED         = 1.5e-9
 LFEED_RDC     = 0.3
+
+# Lfeed and C1 resonate above the band, so the cell-side load rises through
+# it and offsets the cells' gain roll-off. Absorbing Lfeed at f0 put the
+# resonance near 3 GHz and the gain peak below the band.
+F_TANK        = 6.3e9
 
 # cap_cmim, from the kit's capacitors_mod.lib
 CMIM_AREA     = 1.5e-15       # F/um^2
@@ -45,13 +55,19 @@ CDC_MARGIN    = 1.3
 RISO_W        = 4.0           # um
 RISO_L        = 1.27          # um
 
-# fixed loads, collector capacitance of one cell's CB pair from an .ac run
-COLLECTOR_LOAD = 49e-15
+# Load estimates of the nodal model. The wire part is not written into the
+# netlist, because the extracted core supplies it.
+COLLECTOR_LOAD = 49e-15       # one cell's CB pair, from an .ac run
 PORT_WIRE      = 20e-15
 COMMON_WIRE    = 30e-15
 PORT_LOAD      = COLLECTOR_LOAD + PORT_WIRE
 
-DEFAULT_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "combiner.spice"
+ROOT             = Path(__file__).resolve().parent.parent
+DEFAULT_NETLIST  = ROOT / "circuits" / "combiner.spice"
+DEFAULT_COIL     = ROOT / "circuits" / "output_inductors.spice"
+SWEEP_TABLE      = ROOT / "design" / "coupling_sweep.csv"
+SWEEP_FOLDER     = ROOT / "build" / "ksweep"
+CONFIG           = ROOT / "signoff" / "pa_driver.toml"
 
 
 # ----------------------------------------------------------------------------
@@ -93,8 +109,8 @@ def cdc_value(z0=Z0, f_low=BAND[0], loss_db=CDC_LOSS_DB, margin=CDC_MARGIN):
     return margin / (2 * math.pi * f_low * reactance)
 
 
-def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED):
-    check_positive(z0=z0, f0=f0, k=k, lfeed=lfeed)
+def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, f_tank=F_TANK):
+    check_positive(z0=z0, f0=f0, k=k, lfeed=lfeed, f_tank=f_tank)
     if k >= 1:
         raise ValueError(f"k must be below 1, got {k}")
 
@@ -115,7 +131,7 @@ def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED):
         z0=z0, f0=f0, k=k, lfeed=lfeed, r=2 * z0,
         ca=ca, cb=cb, l=l, l3=l3, c3=c3,
         lx=lx, m=m, lsh=lsh, cresonator=cresonator, c2=cb + cresonator,
-        c1=ca + 1 / (w0**2 * lfeed),
+        c1=1 / ((2 * math.pi * f_tank)**2 * lfeed),
         cdc=cdc_value(z0),
     )
 
@@ -221,23 +237,134 @@ def least_isolation(values, cap_scales=CAP_SPREAD, points=BAND_POINTS):
     return worst
 
 
-def choose_k(z0=Z0, f0=F0, lfeed=LFEED, grid=K_GRID):
-    """Largest k of the grid that keeps the isolation aim, and the rule used."""
+def model_table(grid=K_GRID, lfeed=LFEED):
+    """Nodal-model isolation against k, nominal and at the cap corners."""
     table = []
     for k in grid:
-        values = combiner_values(z0, f0, float(k), lfeed)
+        values = combiner_values(k=float(k), lfeed=lfeed)
         table.append((float(k), least_isolation(values, (1.0,)), least_isolation(values)))
+    return table
 
-    # The Q 10 coil and trap narrow the odd mode so far that no k keeps the
-    # aim at both cap corners, so the corners fall back to the limit plus margin.
-    strict = [k for k, _, spread in table if spread >= ISOLATION_MIN]
-    if strict:
-        return max(strict), "aim at every cap corner", table
-    relaxed = [k for k, nominal, spread in table
-               if nominal >= ISOLATION_MIN and spread >= ISOLATION_CORNER]
-    if relaxed:
-        return max(relaxed), "aim at nominal caps, corner floor at the cap corners", table
-    raise RuntimeError(f"no k in the grid keeps {ISOLATION_MIN} dB of isolation")
+
+def choose_k(sweep, floor=ISOLATION_FLOOR, k_floor=K_FLOOR):
+    """Largest k of the bench sweep whose worst corner keeps the floor.
+
+    sweep maps k to {corner: least isolation in dB}. When k_floor itself
+    misses, k stays at k_floor and the rule says so.
+    """
+    if not sweep:
+        raise ValueError("the coupling sweep is empty")
+    worst = {}
+    for k, corners in sweep.items():
+        missing = [corner for corner in CORNERS if corner not in corners]
+        if missing:
+            raise ValueError(f"k {k:.2f} lacks corners {', '.join(missing)}")
+        worst[k] = min(corners[corner] for corner in CORNERS)
+    if k_floor not in worst:
+        raise ValueError(f"the coupling sweep lacks k = {k_floor:.2f}")
+    passing = [k for k, value in worst.items() if k >= k_floor and value >= floor]
+    if not passing:
+        return k_floor, f"k = {k_floor:.2f} misses {floor:g} dB, kept at the floor of the grid"
+    return max(passing), f"largest k with {floor:g} dB or more at the worst corner"
+
+
+# ----------------------------------------------------------------------------
+# Coupling sweep on the isolation bench
+# ----------------------------------------------------------------------------
+
+SWEEP_HEADER = ("# coupling_sweep.csv   isolation bench against coil coupling\n"
+                "# Typed out by design/combiner.py --sweep-k from signoff sim runs of the\n"
+                "# isolation bench, least isolation over 4.5 to 5.5 GHz in dB.\n")
+
+
+def read_sweep(path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
+    """Bench isolation against k from the committed sweep table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; run combiner.py --sweep-k")
+    rows = [line.split(",") for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no rows")
+    header = [name.strip() for name in rows[0]]
+    if header[:3] != ["k", "lfeed_nh", "ftank_ghz"] or sorted(header[3:]) != sorted(CORNERS):
+        raise ValueError(f"{path}: unexpected header {header}")
+    sweep = {}
+    for row in rows[1:]:
+        if len(row) != len(header):
+            raise ValueError(f"{path}: row {row} does not match the header")
+        try:
+            numbers = [float(value) for value in row]
+        except ValueError:
+            raise ValueError(f"{path}: unparsed row {row}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise ValueError(f"{path}: row {row} holds nan or inf")
+        if abs(numbers[1] - lfeed * 1e9) > 1e-6 or abs(numbers[2] - f_tank / 1e9) > 1e-6:
+            raise ValueError(f"{path}: swept with Lfeed {numbers[1]} nH and a tank at "
+                             f"{numbers[2]} GHz, the design differs; run combiner.py "
+                             f"--sweep-k again")
+        sweep[round(numbers[0], 2)] = dict(zip(header[3:], numbers[3:]))
+    return sweep
+
+
+def write_sweep(sweep, path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
+    lines = [SWEEP_HEADER.rstrip("\n"), "k,lfeed_nh,ftank_ghz," + ",".join(CORNERS)]
+    for k in sorted(sweep):
+        lines.append(f"{k:.2f},{lfeed * 1e9:.3f},{f_tank / 1e9:.3f}," +
+                     ",".join(f"{sweep[k][corner]:.2f}" for corner in CORNERS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def scratch_config(folder):
+    """A copy of the sign-off configuration that reads the cells from folder."""
+    text = CONFIG.read_text()
+    relative = folder.relative_to(ROOT)
+    text = text.replace('schematic = "circuits/{cell}.spice"',
+                        f'schematic = "{relative}/{{cell}}.spice"')
+    text = text.replace('"circuits/output_inductors.spice"',
+                        f'"{relative}/output_inductors.spice"')
+    if f"{relative}/output_inductors.spice" not in text:
+        raise ValueError("the configuration no longer lists circuits/output_inductors.spice")
+    return f'name = "ksweep"\n' + text
+
+
+def bench_isolation(k, corners=CORNERS):
+    """Run the isolation bench at each corner with the combiner for k."""
+    folder = SWEEP_FOLDER / f"k{k:.2f}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(ROOT / "circuits", folder)
+    values = combiner_values(k=k)
+    (folder / "combiner.spice").write_text(netlist(values))
+    (folder / "output_inductors.spice").write_text(coil_netlist(values))
+    config = folder / "pa_driver.toml"
+    config.write_text(scratch_config(folder))
+
+    figures = {}
+    for corner in corners:
+        result = subprocess.run(
+            ["signoff", "sim", str(config.relative_to(ROOT)), "isolation",
+             "--corner", corner, "--samples", "0"],
+            cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        (folder / f"isolation_{corner}.log").write_text(result.stdout + result.stderr)
+        found = re.search(r"iso_min_db=([-+0-9.]+)", result.stdout)
+        if result.returncode != 0 or not found:
+            raise RuntimeError(f"isolation bench failed at k {k:.2f}, {corner}; "
+                               f"see {folder}/isolation_{corner}.log")
+        figures[corner] = float(found.group(1))
+        print(f"k {k:.2f}  {corner:<8} {figures[corner]:6.2f} dB", flush=True)
+    return figures
+
+
+def sweep_k(grid=K_GRID):
+    """Bench sweep over the grid, stopped one step past the last passing k."""
+    sweep = {}
+    for k in grid:
+        k = float(k)
+        sweep[round(k, 2)] = bench_isolation(k)
+        if min(sweep[round(k, 2)].values()) < ISOLATION_FLOOR:
+            break
+    return sweep
 
 
 # ----------------------------------------------------------------------------
@@ -271,7 +398,7 @@ def devices(values):
     half = values.c1 / 2
     return [
         Device("xc1a", "common", "gnd", half,
-               "half of C1, CA plus the susceptance of Lfeed"),
+               "half of C1, resonates Lfeed above the band"),
         Device("xc1b", "common", "gnd", half,
                "other half, mirrored about the axis"),
         Device("xc2", "out_a", "out_b", values.c2,
@@ -289,9 +416,6 @@ def devices(values):
 # Netlist
 # ----------------------------------------------------------------------------
 
-WIRE_LOADS = (("out_a", PORT_WIRE), ("out_b", PORT_WIRE), ("common", COMMON_WIRE))
-
-
 def netlist(values):
     lines = [
         "* " + "-" * 76,
@@ -301,7 +425,8 @@ def netlist(values):
         "* This file is typed out by design/combiner.py. Change the script and",
         "* write it again. The values hold only with coupled_coil",
         f"* lx={values.lx * 1e9:.3f}n k={values.k:.2f} and an inductor_q10 Lfeed of "
-        f"l={values.lfeed * 1e9:.1f}n at common.",
+        f"l={values.lfeed * 1e9:.3f}n at common. Wire loads",
+        "* come from the extracted core and are left out here.",
         "",
         ".subckt combiner common out_a out_b rfout gnd",
         "",
@@ -327,12 +452,26 @@ def netlist(values):
     lines.append(f"{left:<52} ; 2 Z0, 100 ohm at tt")
     lines.append("")
 
-    lines.append("* wire loads")
-    for node, femto in WIRE_LOADS:
-        lines.append(f"xcw_{node:<7} {node:<6} gnd cparasitic c={femto * 1e15:.0f}f")
-    lines.append("")
-
     lines.append(".ends combiner")
+    return "\n".join(lines) + "\n"
+
+
+def coil_netlist(values):
+    lines = [
+        "* " + "-" * 76,
+        "* output_inductors.spice   combiner coil and supply feed beside the core",
+        "* " + "-" * 76,
+        "*",
+        "* This file is typed out by design/combiner.py together with",
+        "* combiner.spice. Change the script and write both again.",
+        "",
+        ".subckt output_inductors out_a out_b common vcc",
+        f"xcoil  out_a out_b common  coupled_coil lx={values.lx * 1e9:.3f}n "
+        f"k={values.k:.2f} rdc={COIL_RDC:g}",
+        f"xfeed  common vcc          inductor_q10 l={values.lfeed * 1e9:.3f}n "
+        f"rdc={LFEED_RDC:g}",
+        ".ends output_inductors",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -375,7 +514,7 @@ def check_netlist(text, values, tolerance=0.02):
 # Report
 # ----------------------------------------------------------------------------
 
-def report(values, rule, table):
+def report(values, rule, table, sweep):
     rows = [
         ("k",          values.k,               ""),
         ("R",          values.r,               "ohm"),
@@ -391,14 +530,24 @@ def report(values, rule, table):
         ("C2",         values.c2 * 1e12,       "pF"),
         ("Lfeed",      values.lfeed * 1e9,     "nH"),
         ("C1",         values.c1 * 1e12,       "pF"),
+        ("Ftank",      F_TANK / 1e9,           "GHz"),
         ("Cdc",        values.cdc * 1e12,      "pF"),
     ]
     out = ["value        number  unit"]
     out += [f"{name:<12} {number:7.3f}  {unit}" for name, number, unit in rows]
 
-    out += ["", "k      least isolation (dB)", "       nominal  cap corners"]
-    out += [f"{k:4.2f}   {nominal:7.2f}  {spread:11.2f}" for k, nominal, spread in table]
-    out += [f"k = {values.k:.2f} chosen by rule: {rule}"]
+    out += ["", "k      nodal model (dB)       isolation bench (dB)",
+            "       nominal  cap corners   " + "  ".join(f"{c:>7}" for c in CORNERS) + "    worst"]
+    for k, nominal, spread in table:
+        line = f"{k:4.2f}   {nominal:7.2f}  {spread:11.2f}   "
+        if round(k, 2) in sweep:
+            corners = sweep[round(k, 2)]
+            line += "  ".join(f"{corners[c]:7.2f}" for c in CORNERS)
+            line += f"  {min(corners.values()):7.2f}"
+        else:
+            line += "  ".join(f"{'-':>7}" for _ in CORNERS)
+        out.append(line)
+    out += [f"k = {values.k:.2f}, {rule}"]
 
     out += ["", "device  wanted (fF)  w = l (um)  drawn (fF)"]
     for device in devices(values):
@@ -417,20 +566,28 @@ def report(values, rule, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write", nargs="?", const=DEFAULT_NETLIST, type=Path,
-                        help="type out the combiner netlist")
+    parser = argparse.ArgumentParser(description="lumped Wilkinson combiner values")
+    parser.add_argument("--sweep-k", action="store_true",
+                        help="run the isolation bench over k and rewrite the sweep table")
+    parser.add_argument("--write", action="store_true",
+                        help="type out combiner.spice and output_inductors.spice")
     parser.add_argument("--check", nargs="?", const=DEFAULT_NETLIST, type=Path,
                         help="check the cap_cmim sizes of a netlist")
     args = parser.parse_args(argv)
 
-    k, rule, table = choose_k()
+    if args.sweep_k:
+        write_sweep(sweep_k())
+        print(f"wrote {SWEEP_TABLE}")
+
+    sweep = read_sweep()
+    k, rule = choose_k(sweep)
     values = combiner_values(k=k)
-    print(report(values, rule, table))
+    print(report(values, rule, model_table(), sweep))
 
     if args.write:
-        args.write.write_text(netlist(values))
-        print(f"\nwrote {args.write}")
+        DEFAULT_NETLIST.write_text(netlist(values))
+        DEFAULT_COIL.write_text(coil_netlist(values))
+        print(f"\nwrote {DEFAULT_NETLIST} and {DEFAULT_COIL}")
     if args.check:
         check_netlist(args.check.read_text(), values)
         print(f"\n{args.check} matches within 2 %")

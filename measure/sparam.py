@@ -12,7 +12,9 @@ STATES      = {"off": (False, False), "a": (True, False), "b": (False, True), "b
 CELL_WINDOW = (11.5e-3, 16.5e-3)
 CELL_OFF    = 0.1e-3
 F0          = 5e9
+F_LOW       = 2.5e9
 BAND        = (4.5e9, 5.5e9)
+ACTIVE      = (1e9, 20e9)
 
 
 def check_bias(path, enabled):
@@ -41,6 +43,32 @@ def sweep(folder, kind, state):
     return freq, s
 
 
+def least(freq, values, low=None, high=None, reach=0.03):
+    """Least value and its frequency, over the whole sweep or low to high."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.shape != values.shape or freq.size == 0:
+        raise MeasureError("least: frequency and values differ in shape")
+    if low is not None:
+        # A log sweep steps past its stop, so its last point may fall one
+        # step short of the edge.
+        inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+        if inside.sum() < 2 or freq[inside][0] > low * (1 + reach) \
+                or freq[inside][-1] < high * (1 - reach):
+            raise MeasureError(f"the sweep does not reach both edges of {low:g} to {high:g} Hz")
+        freq, values = freq[inside], values[inside]
+    index = int(np.argmin(values))
+    return float(values[index]), float(freq[index])
+
+
+def merged(first, second):
+    """Two sweeps as one, sorted by frequency."""
+    freq = np.concatenate((first[0], second[0]))
+    values = np.concatenate((first[1], second[1]))
+    order = np.argsort(freq, kind="stable")
+    return freq[order], values[order]
+
+
 def measure(folder):
     for state, enabled in STATES.items():
         currents = check_bias(folder / f"op_{state}.dat", enabled)
@@ -49,10 +77,21 @@ def measure(folder):
 
         freq, s = sweep(folder, "wide", state)
         band_freq, band_s = sweep(folder, "band", state)
-        mu = min(float(np.min(mu_factor(*s))), float(np.min(mu_factor(*band_s))))
-        figure(f"mu_{state}", mu)
+        mu_freq, mu = merged((freq, mu_factor(*s)), (band_freq, mu_factor(*band_s)))
+        value, where = least(mu_freq, mu)
+        figure(f"mu_{state}", value)
+        figure(f"mu_{state}_ghz", where / 1e9, 3)
+        value, where = least(mu_freq, mu, *ACTIVE)
+        figure(f"mu_active_{state}", value)
+        figure(f"mu_active_{state}_ghz", where / 1e9, 3)
 
         if state == "both":
+            gain_freq, gain_db = merged((freq, 20 * np.log10(abs(s[2]))),
+                                        (band_freq, 20 * np.log10(abs(band_s[2]))))
+            _, where = least(gain_freq, -gain_db)
+            figure("s21_peak_ghz", where / 1e9, 3)
+            figure("s21_2g5_db", at_frequency(gain_freq, gain_db, F_LOW))
+
             s21_db = 20 * np.log10(abs(band_s[2]))
             s11_db = 20 * np.log10(abs(band_s[0]))
             figure("s21_db", at_frequency(band_freq, s21_db, F0))

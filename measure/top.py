@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# top.py   gain of the whole circuit for one tone
+# top.py   gain and supply ripple of the whole circuit
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -18,6 +18,7 @@ def measure(folder):
     time = np.real(column(table, "time", path))
     source = np.real(column(table, "v(source)", path))
     out = np.real(column(table, "v(rfout)", path))
+    vcc = np.real(column(table, "v(vcc)", path))
 
     # available power of the open-circuit source into 50 ohm
     available = dbm_from_peak(tone_amplitude(time, source, F0, PERIODS) / 2)
@@ -25,6 +26,9 @@ def measure(folder):
     figure("pin_dbm", float(available))
     figure("pout_dbm", float(delivered))
     figure("gain_db", float(delivered - available))
+
+    # 5 GHz ripple on on-chip VCC
+    figure("vcc_ripple_mv", 2e3 * tone_amplitude(time, vcc, F0, PERIODS), 2)
 
 
 if __name__ == "__main__":

@@ -12,12 +12,13 @@ import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "circuits" / "inductors.spice"
+PLACED = ROOT / "circuits" / "output_inductors.spice"
 F0     = 5e9
 
 
 def output_inductors():
     """Instance values of the coil and feed as placed beside the core."""
-    text = MODELS.read_text()
+    text = PLACED.read_text()
     body = re.search(r"\.subckt output_inductors.*?\.ends", text, re.S).group(0)
     coil = re.search(r"coupled_coil\s+(.*)", body).group(1)
     feed = re.search(r"inductor_q10\s+(.*)", body).group(1)
@@ -93,7 +94,7 @@ def test_placed_coil_is_the_designed_one():
     sys.path.insert(0, str(ROOT / "design"))
     import combiner
 
-    values = combiner.combiner_values(k=combiner.choose_k()[0])
+    values = combiner.combiner_values(k=combiner.choose_k(combiner.read_sweep())[0])
     coil, feed = output_inductors()
     assert float(re.search(r"lx=([0-9.]+)n", coil).group(1)) == pytest.approx(values.lx * 1e9, abs=5e-4)
     assert float(re.search(r"k=([0-9.]+)", coil).group(1)) == pytest.approx(values.k, abs=1e-6)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import antiphase, detector, isolation, sparam, startup
+from measure import antiphase, detector, isolation, sparam, startup, top
 from measure.rf import (MeasureError, detector_steps, dbm_from_peak, mu_factor, p1db,
                         peak_from_dbm, settle_time, tone_amplitude, window_mean)
 from measure.spicedata import read_table
@@ -123,17 +123,30 @@ def s_table(path, freq, s11, s12, s21, s22):
     write_table(path, header, rows)
 
 
-def sparam_folder(folder, mu_dip_state=None, currents=None):
+def linear_gain_db(freq):
+    return 15 + (freq - 5e9) / 1e9
+
+
+def sparam_folder(folder, mu_dip_state=None, currents=None, gain_db=linear_gain_db,
+                  s12_of=None):
     currents = currents or {}
     for state, (on_a, on_b) in sparam.STATES.items():
         ic_a, ic_b = currents.get(state, (14e-3 if on_a else 1e-9, 14e-3 if on_b else 1e-9))
         write_table(folder / f"op_{state}.dat", ["a", "ic_a", "ic_b", "icc"], [[0, ic_a, ic_b, 30e-3]])
-        for kind, freq in (("wide", np.geomspace(1e8, 2e10, 40)), ("band", np.linspace(4.5e9, 5.5e9, 11))):
-            gain = 10 ** ((15 + (freq - 5e9) / 1e9) / 20)
+        wide = np.geomspace(1e8, 2e10, 231)[:-1]
+        for kind, freq in (("wide", wide), ("band", np.linspace(4.5e9, 5.5e9, 11))):
+            gain = 10 ** (gain_db(freq) / 20)
             s12 = np.full(freq.shape, 0.01 + 0j)
             if state == mu_dip_state and kind == "wide":
                 s12 = np.where(freq > 1e10, 0.5, 0.01) + 0j
+            if s12_of is not None:
+                s12 = s12_of(state, freq) + 0j
             s_table(folder / f"sp_{kind}_{state}.dat", freq, 0.2 + 0j, s12, gain + 0j, 0.3 + 0j)
+
+
+def figures_of(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_sparam_figures(tmp_path, capsys):
@@ -153,6 +166,64 @@ def test_sparam_picks_the_unstable_state(tmp_path, capsys, worst):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     other = "b" if worst == "a" else "a"
     assert float(figures[f"mu_{worst}"]) < 1 < float(figures[f"mu_{other}"])
+
+
+def test_sparam_gain_peak_and_low_band(tmp_path, capsys):
+    # 20 dB peak at 5.2 GHz, 2 dB down for every GHz away from it
+    sparam_folder(tmp_path, gain_db=lambda freq: 20 - 2 * abs(freq - 5.2e9) / 1e9)
+    sparam.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["s21_peak_ghz"] == pytest.approx(5.2, abs=0.06)
+    assert figures["s21_2g5_db"] == pytest.approx(20 - 2 * 2.7, abs=0.05)
+
+
+def test_sparam_gain_peak_below_the_band(tmp_path, capsys):
+    sparam_folder(tmp_path, gain_db=lambda freq: 22 - 3 * abs(np.log2(freq / 2.2e9)))
+    sparam.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["s21_peak_ghz"] == pytest.approx(2.2, abs=0.03)
+    assert figures["s21_2g5_db"] == pytest.approx(22 - 3 * np.log2(2.5 / 2.2), abs=0.05)
+
+
+def dip(state_of_dip, low_freq, high_freq):
+    """s12 that puts the least mu of one state at low_freq and, above 1 GHz, at high_freq."""
+    def s12_of(state, freq):
+        s12 = np.full(freq.shape, 0.01)
+        if state == state_of_dip:
+            s12 = s12 + 0.6 * np.exp(-((np.log(freq / low_freq)) / 0.05) ** 2)
+            s12 = s12 + 0.15 * np.exp(-((np.log(freq / high_freq)) / 0.05) ** 2)
+        return s12
+    return s12_of
+
+
+@pytest.mark.parametrize("state, other", [("a", "b"), ("b", "a")])
+def test_sparam_mu_minimum_and_active_minimum(tmp_path, capsys, state, other):
+    wide = np.geomspace(1e8, 2e10, 231)
+    low, high = wide[60], wide[200]
+    sparam_folder(tmp_path, s12_of=dip(state, low, high))
+    sparam.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures[f"mu_{state}_ghz"] == pytest.approx(low / 1e9, rel=1e-3)
+    assert figures[f"mu_active_{state}_ghz"] == pytest.approx(high / 1e9, rel=1e-3)
+    assert figures[f"mu_{state}"] < figures[f"mu_active_{state}"] < figures[f"mu_active_{other}"]
+    assert figures[f"mu_active_{other}"] == pytest.approx(figures[f"mu_{other}"])
+
+
+def test_sparam_active_mu_needs_the_whole_range(tmp_path):
+    sparam_folder(tmp_path)
+    for state in sparam.STATES:
+        path = tmp_path / f"sp_wide_{state}.dat"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:150]) + "\n")
+    with pytest.raises(MeasureError):
+        sparam.measure(tmp_path)
+
+
+def test_least_refuses_mismatched_input():
+    with pytest.raises(MeasureError):
+        sparam.least(np.array([1e9, 2e9]), np.array([1.0]))
+    value, where = sparam.least(np.array([1e9, 2e9, 3e9]), np.array([1.2, 1.1, 1.3]))
+    assert (value, where) == (1.1, 2e9)
 
 
 @pytest.mark.parametrize("state, currents", [
@@ -304,6 +375,34 @@ def test_detector_module_on_synthetic_runs(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for state in detector.STATES:
         assert float(figures[f"slope_{state}_mv_db"]) == pytest.approx(20.0, abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Whole circuit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ripple", [0.004, 0.04])
+def test_top_gain_and_supply_ripple(tmp_path, capsys, ripple):
+    time = np.linspace(300e-9, 310e-9, 20001)
+    tone = np.sin(2 * np.pi * 5e9 * time)
+    source = 2 * peak_from_dbm(-20.0) * tone
+    out = peak_from_dbm(2.5) * np.cos(2 * np.pi * 5e9 * time)
+    vcc = 1.5 - 0.002 * (time - 300e-9) / 10e-9 + ripple * tone
+    write_table(tmp_path / "top.dat", ["time", "v(source)", "v(rfout)", "v(det)", "v(vcc)"],
+                [row for row in zip(time, source, out, np.full(time.shape, 0.3), vcc)])
+    top.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["gain_db"] == pytest.approx(22.5, abs=0.01)
+    assert figures["vcc_ripple_mv"] == pytest.approx(2e3 * ripple, rel=0.01)
+
+
+def test_top_refuses_a_record_without_vcc(tmp_path):
+    time = np.linspace(300e-9, 310e-9, 2001)
+    tone = np.sin(2 * np.pi * 5e9 * time)
+    write_table(tmp_path / "top.dat", ["time", "v(source)", "v(rfout)", "v(det)"],
+                [row for row in zip(time, tone, tone, tone)])
+    with pytest.raises(MeasureError):
+        top.measure(tmp_path)
 
 
 # ----------------------------------------------------------------------------
