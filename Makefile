@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= top
 CORNER  ?= tt
 
-.PHONY: all design test pytest signoff sim pending clean
+.PHONY: all design test pytest signoff sim pending clean p1db-long crossings
 
 all: design signoff
 
@@ -32,6 +32,13 @@ signoff:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/pa_driver.toml $(BENCH) --corner $(CORNER)
+
+# runs outside CI, in build/extra
+p1db-long:
+	$(PYTHON) design/extra_runs.py p1db-long --corner ss_cold
+
+crossings:
+	$(PYTHON) design/extra_runs.py crossings
 
 pending:
 	@cat signoff/pending

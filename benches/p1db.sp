@@ -15,14 +15,19 @@ rena   ena_src ena     1k
 venb   enb_src 0       {vddd}
 renb   enb_src enb     1k
 
-* available power steps in dBm, 3 ns each
+* available power steps in dBm
+* Each level is held for dwell, so that the cell bias and self-heating
+* settle (slowest pole about 5.5 ns). make p1db-long reruns it at 100 ns.
+.param dwell = 30n
+.param levels = 14
 vlevel level   0       pwl(
-+ 0 -24  3.0n -24  3.1n -20  6.0n -20  6.1n -16  9.0n -16
-+ 9.1n -14  12.0n -14  12.1n -13  15.0n -13  15.1n -12  18.0n -12
-+ 18.1n -11  21.0n -11  21.1n -10  24.0n -10  24.1n -9  27.0n -9
-+ 27.1n -8  30.0n -8  30.1n -7  33.0n -7  33.1n -6  36.0n -6
-+ 36.1n -5  39.0n -5  39.1n -4  42.0n -4  42.1n -3  45.0n -3
-+ 45.1n -2  48.0n -2  48.1n -1  51.0n -1  51.1n 0  54.0n 0
++ 0 -30  {1*dwell} -30  {1*dwell+0.1n} -25  {2*dwell} -25
++ {2*dwell+0.1n} -20  {3*dwell} -20  {3*dwell+0.1n} -17  {4*dwell} -17
++ {4*dwell+0.1n} -15  {5*dwell} -15  {5*dwell+0.1n} -14  {6*dwell} -14
++ {6*dwell+0.1n} -13  {7*dwell} -13  {7*dwell+0.1n} -12  {8*dwell} -12
++ {8*dwell+0.1n} -11  {9*dwell} -11  {9*dwell+0.1n} -10  {10*dwell} -10
++ {10*dwell+0.1n} -9  {11*dwell} -9  {11*dwell+0.1n} -8  {12*dwell} -8
++ {12*dwell+0.1n} -7  {13*dwell} -7  {13*dwell+0.1n} -6  {14*dwell} -6
 + )
 
 * 5 GHz tone from 50 ohm, 0.632 V peak open circuit is 0 dBm available
@@ -33,12 +38,13 @@ rload  rfout   0       50
 xdut   rfin rfout det ena enb vcc 0  pa_driver
 
 .options method=gear reltol=1e-4
+.tran 2p {levels * dwell} 0 4p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella.mid) v(xdut.xcore.xcella.emit1)
-tran 2p 54n 0 2p
+run
 wrdata sweep.dat v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella.mid) v(xdut.xcore.xcella.emit1)
 .endc
 .end

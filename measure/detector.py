@@ -35,6 +35,7 @@ def measure(folder):
         for low, slope in zip(grid[:-1], slopes):
             figure(f"step_{state}_m{-int(round(low))}_mv_db", float(slope), 2)
         figure(f"det_{state}_at_m12dbm_v", float(values[0]))
+        figure(f"det_{state}_at_m2dbm_v", float(values[-1]))
         figure(f"slope_{state}_mv_db", float(slopes.min()), 2)
 
 

@@ -375,6 +375,8 @@ def test_detector_module_on_synthetic_runs(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for state in detector.STATES:
         assert float(figures[f"slope_{state}_mv_db"]) == pytest.approx(20.0, abs=0.3)
+        assert float(figures[f"det_{state}_at_m12dbm_v"]) == pytest.approx(0.43, abs=0.008)
+        assert float(figures[f"det_{state}_at_m2dbm_v"]) == pytest.approx(0.23, abs=0.008)
 
 
 # ----------------------------------------------------------------------------
