@@ -1,6 +1,5 @@
 antiphase bench, opposite kicks at the two cells, both paths on
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

@@ -1,6 +1,5 @@
 bias_loop bench, loop gain of the beta-helper mirror
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 
 * ----------------------------------------------------------------------------

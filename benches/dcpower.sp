@@ -1,6 +1,5 @@
 dcpower bench, supply ramp, both paths on then both off
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

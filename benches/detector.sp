@@ -1,6 +1,5 @@
 detector bench, stepped output power in states A, B and both
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

@@ -1,6 +1,5 @@
 enable_settling bench, enables stepped off, A, B, both, off under the tester tone
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

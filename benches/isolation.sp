@@ -1,6 +1,5 @@
 isolation bench, 50 ohm ports at the cell-side combiner ports
 
-.include circuits/pa_core.spice
 .include circuits/bias_ref.spice
 .include circuits/detector.spice
 

@@ -1,6 +1,5 @@
 p1db bench, transient power sweep at 5 GHz, both paths on
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

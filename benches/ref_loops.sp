@@ -1,6 +1,5 @@
 ref_loops bench, kicked transients of the two loops in bias_ref
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

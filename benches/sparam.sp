@@ -1,6 +1,5 @@
 sparam bench, four enable states
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

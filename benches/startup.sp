@@ -1,6 +1,5 @@
 startup bench, 1 us supply ramp from zero, both paths on
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

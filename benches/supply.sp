@@ -1,6 +1,5 @@
 supply bench, on-chip VCC impedance through the bond wire
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

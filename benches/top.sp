@@ -1,6 +1,5 @@
 top bench, 5 GHz tone at -20 dBm through the whole circuit
 
-.include circuits/pa_core.spice
 .include circuits/input_match.spice
 .include circuits/pa_driver.spice
 

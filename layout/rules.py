@@ -169,8 +169,22 @@ def spacing_margin(layout, top, rule):
 # Report
 # ----------------------------------------------------------------------------
 
-def measure(path):
+def check_netlist(path, name):
+    """The netlist signed off must hold the subcircuit of the layout measured here."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: missing")
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == name.lower():
+            return
+    raise RuleError(f"{path}: no subcircuit {name}, so the layout is not this circuit's")
+
+
+def measure(path, netlist=None):
     layout, top = open_top(path)
+    if netlist is not None:
+        check_netlist(netlist, top.name)
     distance, where = tie_distance(layout, top)
     print(f"tie_distance_max_um = {distance:.3f}")
     print(f"# farthest N+ point at ({where[0]:.2f}, {where[1]:.2f}) um, limit {TIE_DISTANCE:g} um")
@@ -196,9 +210,10 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="substrate-tie distance and wide-line spacing")
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--netlist", type=Path, help="extracted netlist of the same cell")
     args = parser.parse_args(argv)
     try:
-        measure(args.gds)
+        measure(args.gds, args.netlist)
     except RuleError as error:
         print(f"rules failed: {error}", file=sys.stderr)
         return 1

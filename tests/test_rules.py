@@ -114,3 +114,17 @@ def test_missing_and_empty_layouts_fail(tmp_path):
     with pytest.raises(rules.RuleError):
         rules.measure(garbled)
     assert rules.main([str(tmp_path / "none.gds")]) == 1
+
+
+def test_netlist_must_hold_the_measured_cell(tmp_path, capsys):
+    path = tie_layout(tmp_path / "t.gds", [(10, 0, 12, 1)])
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt top a b\n.ends top\n")
+    rules.measure(path, netlist)
+    assert "tie_distance_max_um" in capsys.readouterr().out
+
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(rules.RuleError):
+        rules.measure(path, netlist)
+    with pytest.raises(rules.RuleError):
+        rules.measure(path, tmp_path / "none.spice")
