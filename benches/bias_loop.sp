@@ -46,15 +46,16 @@ icurr  0        xcore.bias_a      dc 0 ac 0
 set num_threads=1
 save all
 
+* Qref keeps its extracted name, xmirra_xq, which the deck must use
 op
-let idrain = @q.xcore.xmirra.xq.qnpn13g2[ic]
+let idrain = @q.xcore.xmirra_xq.qnpn13g2[ic]
 if idrain < 0.3m
   echo "Error: mirror reference current is $&idrain A, bias_ref did not start"
   quit 1
 end
 
 * base resistor at the corner, from its own drop and Qref's base current
-let rbase  = (v(xcore.bias_a) - v(xcore.xmirra.base))/@q.xcore.xmirra.xq.qnpn13g2[ib]
+let rbase  = (v(xcore.bias_a) - v(xcore.xmirra.base))/@q.xcore.xmirra_xq.qnpn13g2[ib]
 set rb = $&rbase
 echo "rbase_ohm = $&rbase"
 
