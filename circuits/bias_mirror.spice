@@ -11,19 +11,21 @@ xn1   prog   nbias  sw1    gnd   sg13_hv_nmos w=20u   l=2u   ng=10
 xn2   mid    nbias  sw2    gnd   sg13_hv_nmos w=2u    l=2u   ng=1
 
 * enable switches
-xs1   sw1    en     gnd    gnd   sg13_lv_nmos w=8u    l=0.13u ng=4
+xs1   sw1    en     gnd    gnd   sg13_lv_nmos w=8u    l=0.13u ng=1
 xs2   sw2    en     gnd    gnd   sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * pmos sources
-xp1   prog   prog   vcc    vcc   sg13_hv_pmos w=200u  l=1u   ng=10   ; 100 uA slews the 5 pF of gate on prog in 40 ns
-xp2   ref    prog   vcc    vcc   sg13_hv_pmos w=1500u l=1u   ng=75
-xp3   bias   prog   vcc    vcc   sg13_hv_pmos w=300u  l=1u   ng=15
+* The large devices have 100 um fingers (80 um in xn3) to keep the extracted
+* device count down, because every finger extracts as its own device.
+xp1   prog   prog   vcc    vcc   sg13_hv_pmos w=200u  l=1u   ng=2    ; 100 uA slews the 5 pF of gate on prog in 40 ns
+xp2   ref    prog   vcc    vcc   sg13_hv_pmos w=1500u l=1u   ng=15
+xp3   bias   prog   vcc    vcc   sg13_hv_pmos w=300u  l=1u   ng=3
 
 * helper followers
 * The PMOS follower is a core device with its well at bias, because an hv PMOS
 * needs over 0.9 V of Vsg and would leave the mid sink no headroom. None of its
 * terminals rises above about 1 V.
-xn3   vcc    ref    mid    gnd   sg13_hv_nmos w=160u  l=1u   ng=16
+xn3   vcc    ref    mid    gnd   sg13_hv_nmos w=160u  l=1u   ng=2
 xp4   gnd    mid    bias   bias  sg13_lv_pmos w=24u   l=0.5u ng=4
 
 * reference device

@@ -16,21 +16,22 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 
-# The hv PMOS sources fill three rows in one vcc well on the west. xp2 is
-# drawn as three parallel pieces (680u, 680u and 140u) that LVS merges back
-# to 1500u. The NMOS, Qref and the resistors form a column on the east, with
-# Qref low on the east edge to sit beside the cell's CE pair.
+# The hv PMOS sources stand in one row of 100 um fingers in a vcc well on the
+# west, with well-tie columns between them. xn3 stands beside the row with
+# 80 um fingers and its own substrate-tie column. The rest of the NMOS, Qref
+# and the resistors form a column on the east, with Qref low on the east edge
+# to sit beside the cell's CE pair.
 X_ACT    = 4.3                   # west end of the PMOS actives
-ROWS     = (5.0, 30.5, 56.0)     # PMOS active bottoms
+Y_PMOS   = 5.0                   # PMOS active bottoms
+P_FINGER = 100.0                 # hv PMOS finger width
+TIE_GAP  = 1.5                   # active to a well-tie column
+X_XN3    = 46.8                  # xn3 active west end
+Y_XN3    = 16.5
 X_EAST   = 59.5                  # west edge of the east column
 WIDTH    = X_EAST + 31.0
+HEIGHT   = Y_PMOS + P_FINGER + 4.2
 Q_ORIGIN = (X_EAST + 23.5, 6.0)  # Qref's npn13G2 origin
-
-PMOS_PITCH = 1.38                # hv PMOS finger pitch at l = 1u
-
-
-def pmos_width(ng):
-    return ng * PMOS_PITCH + 0.3
+Y_UPPER  = 8.0                   # lift of xp4 and the pull-down over xs1
 
 
 def tab_stack(cell, tab, top):
@@ -45,42 +46,47 @@ def build(layout, name="bias_mirror", labels=True):
     """Draw bias_mirror; returns (cell, pins, probes) like unit_cell.build."""
     cell = layout.create_cell(name)
     xe = X_EAST
+    up = Y_UPPER
     probes = {}
 
     # ------------------------------------------------------------------------
-    # PMOS rows
+    # PMOS row
     # ------------------------------------------------------------------------
 
-    rows = [
-        [("xp2a", 680, 34)],
-        [("xp2b", 680, 34)],
-        [("xp1", 200, 10), ("xp3", 300, 15), ("xp2c", 140, 7)],
-    ]
     pmos = {}
-    for y_row, devices_in_row in zip(ROWS, rows):
-        x = X_ACT
-        for device_name, width, ng in devices_in_row:
-            pmos[device_name] = dv.mos(cell, "pmosHV", um(x), um(y_row), width, 1, ng)
-            x += pmos_width(ng) + 2.6
-        row_end = x - 2.6
+    columns = []
+    x = X_ACT
+    for device_name, ng in (("xp1", 2), ("xp3", 3), ("xp2", 15)):
+        pmos[device_name] = dv.mos(cell, "pmosHV", um(x), um(Y_PMOS), P_FINGER * ng, 1, ng)
+        active = pmos[device_name]["active"]
+        column = active.right * dv.DBU + TIE_GAP
+        columns.append(column)
+        x = column + 1.0 + TIE_GAP
+    row_end = columns[-1] + 1.0
+    top = Y_PMOS + P_FINGER
 
-        # well ties and the vcc source bus
-        dv.tap_row(cell, um(X_ACT), um(y_row - 2.9), um(row_end - X_ACT), kind="ntap1", width=1.0)
-        dv.rect(cell, "Metal1", box(X_ACT, y_row - 2.0, row_end, y_row - 1.2))
-        dv.rect(cell, "Metal1", box(0.2, y_row - 1.3, X_ACT + 0.3, y_row - 0.8))
+    # Every P+ point must lie within 20 um of a well tie (LU.a), so the ties
+    # run up the full finger height between the devices.
+    for column in columns:
+        dv.tap_row(cell, um(column), um(Y_PMOS - 1.65), um(top - 0.2 - Y_PMOS + 1.65),
+                   kind="ntap1", vertical=True, width=1.0)
 
-        # prog gate riser on the west tabs
-        first = pmos[devices_in_row[0][0]]
-        tab_stack(cell, first["gate_left"], "Metal3")
+    # gate tabs joined across the tie columns
+    for west, east in (("xp1", "xp3"), ("xp3", "xp2")):
+        left, right = pmos[west]["gate_right"], pmos[east]["gate_left"]
+        dv.rect(cell, "Metal1", db_box(left.left, left.bottom, right.right, right.top))
 
-    top_tap = ROWS[2] + 22.2
-    dv.tap_row(cell, um(X_ACT), um(top_tap), um(pmos_width(10) + pmos_width(15) + pmos_width(7) + 5.2),
-               kind="ntap1", width=1.0)
+    # well ties and the vcc source bus
+    dv.tap_row(cell, um(X_ACT), um(Y_PMOS - 2.9), um(row_end - X_ACT), kind="ntap1", width=1.0)
+    dv.rect(cell, "Metal1", box(X_ACT, Y_PMOS - 2.0, row_end, Y_PMOS - 1.2))
+    dv.rect(cell, "Metal1", box(0.2, Y_PMOS - 1.3, X_ACT + 0.3, Y_PMOS - 0.8))
+
+    top_tap = top + 2.2
+    dv.tap_row(cell, um(X_ACT), um(top_tap), um(row_end - X_ACT), kind="ntap1", width=1.0)
     dv.rect(cell, "Metal1", box(0.2, top_tap + 0.03, X_ACT + 0.3, top_tap + 0.97))
-    dv.via_stack(cell, box(0.2, ROWS[0] - 2.9, 1.7, top_tap + 0.97), "Metal1", "Metal2")
-    dv.rect(cell, "Metal3", box(X_ACT - 1.3, ROWS[0] + 20.28, X_ACT - 0.4, ROWS[2] + 20.95))
-    dv.rect(cell, "NWell", box(2.8, 1.4, 57.0, top_tap + 1.7))
-    dv.rect(cell, "ThickGateOx", box(2.8, 1.4, 57.0, top_tap + 1.7))
+    dv.via_stack(cell, box(0.2, Y_PMOS - 2.9, 1.7, top_tap + 0.97), "Metal1", "Metal2")
+    dv.rect(cell, "NWell", box(2.8, 1.4, row_end + 1.0, top_tap + 1.7))
+    dv.rect(cell, "ThickGateOx", box(2.8, 1.4, xe - 2.5, top_tap + 1.7))
 
     # xp1 is diode connected at its east tab
     xp1 = pmos["xp1"]
@@ -90,12 +96,11 @@ def build(layout, name="bias_mirror", labels=True):
     dv.rect(cell, "Metal2", db_box(drain_bus.right - 10, drain_bus.bottom, tab.right, drain_bus.top))
     dv.via_array(cell, "Via1", db_box(tab.left, drain_bus.bottom, tab.right, drain_bus.top))
 
-    # ref riser on Metal5 east of the rows
-    for device_name in ("xp2a", "xp2b", "xp2c"):
-        bus = pmos[device_name]["drain"]
-        dv.rect(cell, "Metal2", db_box(bus.right - 10, bus.bottom, um(xe - 2.0), bus.top))
-        dv.via_stack(cell, db_box(um(xe - 3.0), bus.bottom, um(xe - 2.0), bus.top), "Metal2", "Metal5")
-    dv.rect(cell, "Metal5", box(xe - 3.0, ROWS[0] + 21.25, xe - 2.0, ROWS[2] + 21.75))
+    # ref riser on Metal5 east of xn3
+    bus = pmos["xp2"]["drain"]
+    dv.rect(cell, "Metal2", db_box(bus.right - 10, bus.bottom, um(xe - 2.0), bus.top))
+    dv.via_stack(cell, db_box(um(xe - 3.0), bus.bottom, um(xe - 2.0), bus.top), "Metal2", "Metal5")
+    dv.rect(cell, "Metal5", db_box(um(xe - 3.0), um(26.25), um(xe - 2.0), bus.top))
 
     # bias from xp3 over the top tap to the bias riser
     bus = pmos["xp3"]["drain"]
@@ -105,12 +110,40 @@ def build(layout, name="bias_mirror", labels=True):
     dv.rect(cell, "Metal3", box(xe - 1.0, 11.0, xe, top_tap + 2.0))
 
     # ------------------------------------------------------------------------
+    # Helper follower xn3
+    # ------------------------------------------------------------------------
+
+    xn3 = dv.mos(cell, "nmosHV", um(X_XN3), um(Y_XN3), 160, 1, 2, thick=True)
+    active = xn3["active"]
+    tie = active.right * dv.DBU + 2.0
+    dv.tap_row(cell, um(tie), um(1.8), um(active.top * dv.DBU - 1.8), vertical=True)
+    dv.rect(cell, "Metal1", box(tie, 1.0, tie + 0.78, 2.0))
+
+    # ref to xn3's gate
+    tab = xn3["gate_right"]
+    tab_stack(cell, tab, "Metal5")
+    dv.rect(cell, "Metal5", db_box(tab.left, tab.bottom, um(xe - 2.0), tab.top))
+
+    # vcc to xn3's drain from the east tie column
+    bus = xn3["drain"]
+    dv.rect(cell, "Metal2", db_box(um(columns[-1]), bus.bottom, bus.right, bus.top))
+    dv.via_array(cell, "Via1", db_box(um(columns[-1]), bus.bottom, um(columns[-1] + 1.0), bus.top))
+
+    # mid from xn3's source east to the mid riser
+    source = xn3["source"]
+    dv.via_stack(cell, source, "Metal1", "Metal2")
+    dv.rect(cell, "Metal2", db_box(source.left, source.bottom, um(xe + 26.9), source.top))
+    dv.via_stack(cell, db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), source.top), "Metal2", "Metal3")
+    dv.rect(cell, "Metal3", db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), um(52.95 + up)))
+    probes["mid"] = ("Metal3", box(xe + 26.0, 20.0, xe + 26.9, 21.0).center())
+
+    # ------------------------------------------------------------------------
     # Ground, Qref and its resistors
     # ------------------------------------------------------------------------
 
     dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
     dv.tap_row(cell, 0, um(0.25), um(WIDTH))
-    dv.via_stack(cell, box(xe + 29.8, 0.0, WIDTH - 0.2, 64.8), "Metal1", "Metal2")
+    dv.via_stack(cell, box(xe + 29.8, 0.0, WIDTH - 0.2, 64.8 + up), "Metal1", "Metal2")
 
     xre = dv.device(layout, "rppd", w="6u", l="1.05u")
     dv.place(cell, xre, um(xe + 3.0), um(2.6))
@@ -148,42 +181,23 @@ def build(layout, name="bias_mirror", labels=True):
     dv.tap_row(cell, um(xe), um(14.3), um(41.0 - 14.3), vertical=True)
     dv.rect(cell, "Metal1", box(xe + 0.14, 13.39, xe + 0.64, 14.5))
     dv.rect(cell, "pSD", box(xe - 0.03, 14.0, xe + 0.81, 14.4))
-    dv.tap_row(cell, um(xe), um(64.0), um(31.0))
+    dv.tap_row(cell, um(xe), um(64.0 + up), um(31.0))
 
     # ------------------------------------------------------------------------
     # NMOS
     # ------------------------------------------------------------------------
 
-    xn3 = dv.mos(cell, "nmosHV", um(xe + 3.0), um(16.5), 160, 1, 16, thick=True)
     xn1 = dv.mos(cell, "nmosHV", um(xe + 3.0), um(31.0), 20, 2, 10, thick=True)
-    xs1 = dv.mos(cell, "nmos", um(xe + 3.0), um(37.5), 8, 0.13, 4)
+    xs1 = dv.mos(cell, "nmos", um(xe + 3.0), um(37.5), 8, 0.13, 1)
     xs2 = dv.mos(cell, "nmos", um(xe + 8.0), um(37.5), 2, 0.13, 1)
     xn2 = dv.mos(cell, "nmosHV", um(xe + 13.0), um(37.5), 2, 2, 1, thick=True)
 
-    # one thick-oxide area over the hv NMOS, which may not sit closer than 0.86
-    dv.rect(cell, "ThickGateOx", box(xe + 1.4, 28.4, xe + 28.7, 29.6))
+    # one thick-oxide area over xn1 and xn2, which may not sit closer than 0.86
     dv.rect(cell, "ThickGateOx", box(xe + 11.4, 34.8, xe + 18.6, 36.1))
 
-    # mid riser from xn3's source
-    source = xn3["source"]
-    dv.rect(cell, "Metal1", db_box(source.right - 10, source.bottom, um(xe + 26.9), source.top))
-    dv.via_stack(cell, db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), source.top), "Metal1", "Metal3")
-    dv.rect(cell, "Metal3", db_box(um(xe + 26.0), source.bottom, um(xe + 26.9), um(52.95)))
-    probes["mid"] = ("Metal3", box(xe + 26.0, 20.0, xe + 26.9, 21.0).center())
-
-    # ref to xn3's gate and west to the riser
-    tab = xn3["gate_left"]
-    tab_stack(cell, tab, "Metal4")
-    dv.rect(cell, "Metal4", db_box(um(xe - 3.0), tab.bottom, um(qx + 0.925), tab.top))
-    dv.via_stack(cell, db_box(um(xe - 3.0), tab.bottom, um(xe - 2.0), tab.top), "Metal4", "Metal5")
-    dv.rect(cell, "Metal4", box(xe - 3.0, ROWS[0] + 21.25, xe - 2.0, 27.0))
-
-    # vcc to xn3's drain from the middle PMOS row
-    bus = xn3["drain"]
-    dv.rect(cell, "Metal2", db_box(um(xe - 1.7), bus.bottom, bus.left + 10, bus.top))
-    dv.rect(cell, "Metal2", db_box(um(xe - 1.7), bus.bottom, um(xe - 0.7), um(ROWS[1] - 0.8)))
-    dv.rect(cell, "Metal1", box(X_ACT + pmos_width(34) - 0.3, ROWS[1] - 1.3, xe - 0.7, ROWS[1] - 0.8))
-    dv.via_array(cell, "Via1", box(xe - 1.7, ROWS[1] - 1.3, xe - 0.7, ROWS[1] - 0.8))
+    # ref from the riser east to Qref's collector
+    dv.rect(cell, "Metal4", box(xe - 3.0, 26.25, qx + 0.925, 27.45))
+    dv.via_stack(cell, box(xe - 3.0, 26.25, xe - 2.0, 27.45), "Metal4", "Metal5")
 
     # reference hold capacitor over the NMOS
     xcc = dv.device(layout, "cmim", w="18u", l="18u")
@@ -198,8 +212,7 @@ def build(layout, name="bias_mirror", labels=True):
     dv.via_stack(cell, db_box(um(xe + 1.0), source.bottom, um(xe + 2.0), source.top), "Metal1", "Metal3")
     bus = xs1["drain"]
     dv.rect(cell, "Metal3", db_box(um(xe + 1.0), source.bottom, um(xe + 2.0), bus.top))
-    dv.rect(cell, "Metal3", db_box(um(xe + 1.0), bus.bottom, bus.right, bus.top))
-    dv.via_stack(cell, bus, "Metal2", "Metal3")
+    dv.via_stack(cell, db_box(um(xe + 1.0), bus.bottom, bus.right, bus.top), "Metal2", "Metal3")
 
     # nbias to xn1's gate
     tab = xn1["gate_right"]
@@ -210,15 +223,15 @@ def build(layout, name="bias_mirror", labels=True):
     # prog from xn1's drain to the PMOS gates
     bus = xn1["drain"]
     dv.via_stack(cell, db_box(bus.left, bus.bottom, bus.left + um(1.5), bus.top), "Metal2", "Metal4")
-    x_prog = X_ACT + pmos_width(34) + 0.4
-    dv.rect(cell, "Metal4", db_box(um(x_prog), bus.bottom, bus.left + um(1.5), bus.top))
-    tab = pmos["xp2b"]["gate_right"]
+    tab = pmos["xp2"]["gate_right"]
+    dv.rect(cell, "Metal4", db_box(tab.left, bus.bottom, bus.left + um(1.5), bus.top))
     tab_stack(cell, tab, "Metal4")
     dv.rect(cell, "Metal4", db_box(tab.left, bus.bottom, tab.right, tab.top))
 
     # enable switches share en, and the sources go to the west tie
-    dv.rect(cell, "Metal1", db_box(xs1["gate_right"].left, xs1["gate_right"].bottom,
-                                    xs2["gate_left"].right, xs2["gate_left"].top))
+    east_tab, west_tab = xs1["gate_right"], xs2["gate_left"]
+    dv.rect(cell, "Metal1", db_box(east_tab.left, east_tab.bottom, west_tab.right, east_tab.top))
+    dv.rect(cell, "Metal1", db_box(west_tab.left, west_tab.bottom, west_tab.right, east_tab.top))
     tab = xs2["gate_right"]
     tab_stack(cell, tab, "Metal5")
     dv.rect(cell, "Metal5", db_box(tab.left, tab.bottom, um(xe + 28.0), tab.top))
@@ -256,12 +269,12 @@ def build(layout, name="bias_mirror", labels=True):
     # Follower PMOS in its own bias well
     # ------------------------------------------------------------------------
 
-    xp4 = dv.mos(cell, "pmos", um(xe + 4.0), um(46.0), 24, 0.5, 4)
-    dv.tap_row(cell, um(xe + 4.0), um(43.1), um(3.82), kind="ntap1", width=1.0)
-    dv.rect(cell, "NWell", box(xe + 1.8, 42.6, xe + 10.5, 53.2))
-    dv.rect(cell, "Metal1", box(xe + 4.0, 43.9, xe + 7.82, 44.8))
-    dv.via_stack(cell, box(xe + 4.2, 43.2, xe + 7.6, 44.0), "Metal1", "Metal3")
-    dv.rect(cell, "Metal3", box(xe - 1.0, 43.2, xe + 7.6, 44.0))
+    xp4 = dv.mos(cell, "pmos", um(xe + 4.0), um(46.0 + up), 24, 0.5, 4)
+    dv.tap_row(cell, um(xe + 4.0), um(43.1 + up), um(3.82), kind="ntap1", width=1.0)
+    dv.rect(cell, "NWell", box(xe + 1.8, 42.6 + up, xe + 10.5, 53.2 + up))
+    dv.rect(cell, "Metal1", box(xe + 4.0, 43.9 + up, xe + 7.82, 44.8 + up))
+    dv.via_stack(cell, box(xe + 4.2, 43.2 + up, xe + 7.6, 44.0 + up), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", box(xe - 1.0, 43.2 + up, xe + 7.6, 44.0 + up))
 
     tab = xp4["gate_right"]
     tab_stack(cell, tab, "Metal3")
@@ -271,11 +284,11 @@ def build(layout, name="bias_mirror", labels=True):
 
     # pull-down, four segments in series
     xrpd = dv.device(layout, "rppd", w="0.5u", l="24.5u", NumberOfSegments=4)
-    dv.place(cell, xrpd, um(xe + 2.5), um(63.0), rotation=270)
-    dv.rect(cell, "Metal1", box(xe + 0.5, 56.52, xe + 2.37, 56.98))
-    dv.via_stack(cell, box(xe + 0.5, 56.5, xe + 1.5, 57.0), "Metal1", "Metal3")
-    dv.rect(cell, "Metal3", box(xe - 1.0, 56.5, xe + 1.5, 57.0))
-    dv.rect(cell, "Metal1", box(xe + 2.07, 62.52, xe + 2.37, 64.2))
+    dv.place(cell, xrpd, um(xe + 2.5), um(63.0 + up), rotation=270)
+    dv.rect(cell, "Metal1", box(xe + 0.5, 56.52 + up, xe + 2.37, 56.98 + up))
+    dv.via_stack(cell, box(xe + 0.5, 56.5 + up, xe + 1.5, 57.0 + up), "Metal1", "Metal3")
+    dv.rect(cell, "Metal3", box(xe - 1.0, 56.5 + up, xe + 1.5, 57.0 + up))
+    dv.rect(cell, "Metal1", box(xe + 2.07, 62.52 + up, xe + 2.37, 64.2 + up))
 
     # bias out to the east edge on Metal4
     dv.via_stack(cell, box(xe - 1.0, 28.6, xe, 29.3), "Metal3", "Metal4")
