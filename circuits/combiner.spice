@@ -10,11 +10,11 @@
 .subckt combiner common out_a out_b rfout gnd
 
 * shunt at the common port
-xc1a  common gnd    cap_cmim w=11.85u l=11.85u       ;  212.5 fF, half of C1, resonates Lfeed above the band
-xc1b  common gnd    cap_cmim w=11.85u l=11.85u       ;  212.5 fF, other half, mirrored about the axis
+xc1a  common gnd    cap_cmim w=7.90u l=7.90u         ;   94.9 fF, half of C1, resonates Lfeed above the band
+xc1b  common gnd    cap_cmim w=7.90u l=7.90u         ;   94.9 fF, other half, mirrored about the axis
 
 * odd-mode resonator
-xc2   out_a  out_b  cap_cmim w=20.70u l=20.70u       ;  646.0 fF, CB plus the coil resonator, less half the port load
+xc2   out_a  out_b  cap_cmim w=20.35u l=20.35u       ;  624.4 fF, CB plus the coil resonator, less half the port load
 
 * second-harmonic trap
 xc3a  out_a  common cap_cmim w=11.85u l=11.85u       ;  212.5 fF, trap with the branch L3 at 10 GHz

@@ -6,6 +6,7 @@
 import argparse
 import dataclasses
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -37,10 +38,11 @@ COIL_RDC      = 0.3
 LFEED         = 1.5e-9
 LFEED_RDC     = 0.3
 
-# Lfeed and C1 resonate above the band, so the cell-side load rises through
-# it and offsets the cells' gain roll-off. Absorbing Lfeed at f0 put the
-# resonance near 3 GHz and the gain peak below the band.
-F_TANK        = 6.3e9
+# Lfeed resonates with C1 and the common node's wiring above the band, so the
+# cell-side load rises through it and offsets the cells' gain roll-off.
+# Absorbing Lfeed at f0 put the resonance near 3 GHz and the gain peak below
+# the band. 8.2 GHz centres the gain peak on the extracted core.
+F_TANK        = 8.2e9
 
 # cap_cmim, from the kit's capacitors_mod.lib
 CMIM_AREA     = 1.5e-15       # F/um^2
@@ -55,11 +57,12 @@ CDC_MARGIN    = 1.3
 RISO_W        = 4.0           # um
 RISO_L        = 1.27          # um
 
-# Load estimates of the nodal model. The wire part is not written into the
-# netlist, because the extracted core supplies it.
+# Loads of the nodal model. The wiring is the extracted core's (signoff
+# extract of pa_core), so it is not written into the netlist, and the drawn
+# C1 and C2 give way to it.
 COLLECTOR_LOAD = 49e-15       # one cell's CB pair, from an .ac run
-PORT_WIRE      = 20e-15
-COMMON_WIRE    = 30e-15
+PORT_WIRE      = 67e-15
+COMMON_WIRE    = 62e-15
 PORT_LOAD      = COLLECTOR_LOAD + PORT_WIRE
 
 ROOT             = Path(__file__).resolve().parent.parent
@@ -220,10 +223,11 @@ def db(value):
 
 
 def drawn_values(values):
-    """Values as drawn, with C2 absorbing the odd-mode part of the port loads."""
+    """Values as drawn, less the loads that the core already puts there."""
     # A shunt load at each cell-side port acts as twice its value across the
     # ports in odd mode, so half of it comes off C2.
-    return dataclasses.replace(values, c2=values.c2 - PORT_LOAD / 2)
+    return dataclasses.replace(values, c2=values.c2 - PORT_LOAD / 2,
+                               c1=values.c1 - COMMON_WIRE)
 
 
 def least_isolation(values, cap_scales=CAP_SPREAD, points=BAND_POINTS):
@@ -323,6 +327,10 @@ def scratch_config(folder):
                         f'schematic = "{relative}/{{cell}}.spice"')
     text = text.replace('"circuits/output_inductors.spice"',
                         f'"{relative}/output_inductors.spice"')
+    text = text.replace('layout     = "build/gds/pa_core.gds"',
+                        f'layout     = "{relative}/pa_core.gds"')
+    if f"{relative}/pa_core.gds" not in text:
+        raise ValueError("the configuration no longer draws pa_core from build/gds/pa_core.gds")
     if f"{relative}/output_inductors.spice" not in text:
         raise ValueError("the configuration no longer lists circuits/output_inductors.spice")
     return f'name = "ksweep"\n' + text
@@ -339,6 +347,16 @@ def bench_isolation(k, corners=CORNERS):
     (folder / "output_inductors.spice").write_text(coil_netlist(values))
     config = folder / "pa_driver.toml"
     config.write_text(scratch_config(folder))
+
+    # the core drawn again around the trial combiner
+    environment = dict(os.environ, PA_CORE_COMBINER=str(folder / "combiner.spice"),
+                       PA_CORE_GDS=str(folder / "pa_core.gds"),
+                       KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                                        / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    drawn = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pa_core.py")],
+                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    if drawn.returncode != 0 or not (folder / "pa_core.gds").is_file():
+        raise RuntimeError(f"the core was not drawn for k {k:.2f}: {drawn.stderr[-500:]}")
 
     figures = {}
     for corner in corners:
@@ -357,12 +375,12 @@ def bench_isolation(k, corners=CORNERS):
 
 
 def sweep_k(grid=K_GRID):
-    """Bench sweep over the grid, stopped one step past the last passing k."""
+    """Bench sweep over the grid, stopped one step past the chosen k."""
     sweep = {}
     for k in grid:
         k = float(k)
         sweep[round(k, 2)] = bench_isolation(k)
-        if min(sweep[round(k, 2)].values()) < ISOLATION_FLOOR:
+        if min(sweep[round(k, 2)].values()) < ISOLATION_FLOOR and len(sweep) > 1:
             break
     return sweep
 

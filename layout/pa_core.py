@@ -2,6 +2,7 @@
 # pa_core.py   layout of the drawn PA core
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,8 +14,9 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import devices as dv
 
-OUTPUT = ROOT / "build" / "gds" / "pa_core.gds"
-COMBINER = ROOT / "circuits" / "combiner.spice"
+# A coupling sweep draws trial combiners to scratch files through these two.
+OUTPUT = Path(os.environ.get("PA_CORE_GDS", ROOT / "build" / "gds" / "pa_core.gds"))
+COMBINER = Path(os.environ.get("PA_CORE_COMBINER", ROOT / "circuits" / "combiner.spice"))
 DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
 
 # ----------------------------------------------------------------------------
@@ -489,7 +491,7 @@ def main():
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"wrote {OUTPUT.relative_to(ROOT)}, {2 * half:.1f} x {height:.1f} um")
+    print(f"wrote {OUTPUT}, {2 * half:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

@@ -152,7 +152,7 @@ def test_sweep_table_round_trip(tmp_path):
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("1.500,", "3.000,", 1),
-    lambda text: text.replace("6.300,", "5.000,", 1),
+    lambda text: text.replace("8.200,", "5.000,", 1),
     lambda text: text.replace("12.25", "twelve"),
     lambda text: text.replace("ss_hot", "ss_warm"),
     lambda text: text.replace("12.25", "nan"),
