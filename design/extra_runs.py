@@ -18,15 +18,16 @@ BUILD  = ROOT / "build" / "extra"
 # Crossings
 # ----------------------------------------------------------------------------
 
-# Each crossing pairs the transistor corner with the temperature and supply
-# that push the same way: slow HBTs with low-value passives are run cold at
-# 1.4 V, where headroom and Vbe are worst, and fast HBTs with high-value
-# passives hot at 1.6 V, where current, gain and collector swing are highest.
+# The passive corner moves the cell current against the transistor corner.
+# Low rppd raises it, so slow transistors with bcs passives run cold at 1.6 V,
+# nearest the top of the current window. High rppd lowers it, so fast
+# transistors with wcs passives run hot at 1.4 V, where gain and headroom
+# are least.
 CROSSINGS = {
     "ff_hot_low":   dict(process="ff", vdd=1.4, temp=85,  res="bcs", cap="bcs", hbt="bcs", vddd=1.08),
     "ss_cold_high": dict(process="ss", vdd=1.6, temp=-40, res="wcs", cap="wcs", hbt="wcs", vddd=1.32),
-    "ss_bcs_cold":  dict(process="ss", vdd=1.4, temp=-40, res="bcs", cap="bcs", hbt="wcs", vddd=1.08),
-    "ff_wcs_hot":   dict(process="ff", vdd=1.6, temp=85,  res="wcs", cap="wcs", hbt="bcs", vddd=1.32),
+    "ss_bcs_cold":  dict(process="ss", vdd=1.6, temp=-40, res="bcs", cap="bcs", hbt="wcs", vddd=1.32),
+    "ff_wcs_hot":   dict(process="ff", vdd=1.4, temp=85,  res="wcs", cap="wcs", hbt="bcs", vddd=1.08),
 }
 
 # shortest bench of each block

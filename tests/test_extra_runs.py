@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# test_extra_runs.py   scratch configurations for runs outside CI
+# ----------------------------------------------------------------------------
+
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+
+import extra_runs  # noqa: E402
+
+
+def test_crossing_corners_parse():
+    corners = tomllib.loads(extra_runs.corner_table(extra_runs.CROSSINGS))["corner"]
+    by_name = {corner["name"]: corner for corner in corners}
+    assert set(by_name) == set(extra_runs.CROSSINGS)
+    assert by_name["ff_hot_low"]["vdd"] == 1.4 and by_name["ff_hot_low"]["temp"] == 85
+    assert by_name["ss_cold_high"]["vdd"] == 1.6 and by_name["ss_cold_high"]["temp"] == -40
+    assert (by_name["ss_bcs_cold"]["hbt"], by_name["ss_bcs_cold"]["res"]) == ("wcs", "bcs")
+    assert (by_name["ss_bcs_cold"]["vdd"], by_name["ss_bcs_cold"]["temp"]) == (1.6, -40)
+    assert (by_name["ff_wcs_hot"]["hbt"], by_name["ff_wcs_hot"]["cap"]) == ("bcs", "wcs")
+    assert (by_name["ff_wcs_hot"]["vdd"], by_name["ff_wcs_hot"]["temp"]) == (1.4, 85)
+
+
+def test_crossings_lie_outside_the_locked_corners():
+    locked = tomllib.loads((ROOT / "signoff" / "pa_driver.limits.toml").read_text())["corner"]
+    seen = {(c["process"], c["vdd"], c["temp"], c.get("res"), c.get("hbt")) for c in locked}
+    for corner in extra_runs.CROSSINGS.values():
+        key = (corner["process"], corner["vdd"], corner["temp"], corner["res"], corner["hbt"])
+        assert key not in seen
+
+
+def test_p1db_deck_has_one_dwell_line():
+    deck = (ROOT / "benches" / "p1db.sp").read_text()
+    assert len(extra_runs.DWELL_LINE.findall(deck)) == 1
+    longer = extra_runs.DWELL_LINE.sub(".param dwell = 100n", deck)
+    assert ".param dwell = 100n" in longer and ".param dwell = 30n" not in longer
