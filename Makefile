@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= top
 CORNER  ?= tt
+JOBS    ?= 4
 
 .PHONY: all design test pytest signoff sim pending clean p1db-long crossings
 
@@ -26,7 +27,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -35,15 +36,15 @@ signoff:
 	exit $$status
 
 # one bench at one corner while designing
-sim:
+sim: layout
 	signoff sim signoff/pa_driver.toml $(BENCH) --corner $(CORNER)
 
 # runs outside CI, in build/extra
-p1db-long:
+p1db-long: layout
 	$(PYTHON) design/extra_runs.py p1db-long --corner ss_cold
 
-crossings:
-	$(PYTHON) design/extra_runs.py crossings
+crossings: layout
+	$(PYTHON) design/extra_runs.py crossings --jobs $(JOBS)
 
 pending:
 	@cat signoff/pending

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -115,23 +116,29 @@ def p1db_long(corner):
     return 0
 
 
-def crossings(names, benches):
+def crossings(names, benches, jobs=1):
     _, config = scratch("crossings", CONFIG.read_text() + corner_table(CROSSINGS))
+    runs = [(block, bench, name) for block, bench in BLOCK_BENCHES
+            if not benches or bench in benches for name in names]
+
+    # each bench and crossing has its own run folder, so they may run side by side
+    def run(item):
+        _, bench, name = item
+        return simulate(config, bench, name, config.parent / f"{bench}_{name}.log")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, runs))
+
     status = 0
     report = ["| block | bench | crossing | figures | rows |", "|---|---|---|---|---|"]
-    for block, bench in BLOCK_BENCHES:
-        if benches and bench not in benches:
-            continue
-        for name in names:
-            log = config.parent / f"{bench}_{name}.log"
-            figures, verdicts, failed = simulate(config, bench, name, log)
-            status |= failed
-            missed = [line for line in verdicts if " met " not in line and "measured" not in line]
-            shown = ", ".join(f"{key}={value}" for key, value in figures.items()
-                              if not key.startswith("step_"))
-            rows = "failed to run" if failed else ("; ".join(missed) if missed else "all met")
-            report.append(f"| {block} | {bench} | {name} | {shown} | {rows} |")
-            print(report[-1], flush=True)
+    for (block, bench, name), (figures, verdicts, failed) in zip(runs, results):
+        status |= failed
+        missed = [line for line in verdicts if " met " not in line and "measured" not in line]
+        shown = ", ".join(f"{key}={value}" for key, value in figures.items()
+                          if not key.startswith("step_"))
+        rows = "failed to run" if failed else ("; ".join(missed) if missed else "all met")
+        report.append(f"| {block} | {bench} | {name} | {shown} | {rows} |")
+        print(report[-1], flush=True)
     (config.parent / "results.md").write_text("\n".join(report) + "\n")
     return status
 
@@ -144,11 +151,12 @@ def main(argv=None):
     cross_parser = sub.add_parser("crossings", help="each block's shortest bench at the crossings")
     cross_parser.add_argument("--only", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
     cross_parser.add_argument("--bench", nargs="*", default=[])
+    cross_parser.add_argument("--jobs", type=int, default=1, help="runs side by side")
     args = parser.parse_args(argv)
 
     if args.command == "p1db-long":
         return p1db_long(args.corner)
-    return crossings(args.only, args.bench)
+    return crossings(args.only, args.bench, args.jobs)
 
 
 if __name__ == "__main__":
