@@ -23,21 +23,23 @@ xdut   rfin rfout det ena enb vcc 0  pa_driver
 * opposite 20 ps current kicks at the collectors and at the CE bases at 300 ns
 * The kick waits until 300 ns because the cells reach full current only about
 * 200 ns after the supply ramp at ss_cold.
+* The core is extracted flat, so the bases are reached by the names that
+* the core's top cell labels.
 ikca   0 xdut.out_a               pulse(0 2m  300n 5p 5p 20p 1)
 ikcb   xdut.out_b 0               pulse(0 2m  300n 5p 5p 20p 1)
-ikba   0 xdut.xcore.xcella.base1  pulse(0 0.2m 300n 5p 5p 20p 1)
-ikbb   xdut.xcore.xcellb.base1 0  pulse(0 0.2m 300n 5p 5p 20p 1)
+ikba   0 xdut.xcore.xcella_base1  pulse(0 0.2m 300n 5p 5p 20p 1)
+ikbb   xdut.xcore.xcellb_base1 0  pulse(0 0.2m 300n 5p 5p 20p 1)
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella.base1) v(xdut.xcore.xcellb.base1)
+save v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_base1) v(xdut.xcore.xcellb_base1)
 + l.xdut.xind.xcoil.la#branch l.xdut.xind.xcoil.lb#branch
 tran 2p 308n 298n 2p uic
 let diff_out  = v(xdut.out_a) - v(xdut.out_b)
-let diff_base = v(xdut.xcore.xcella.base1) - v(xdut.xcore.xcellb.base1)
+let diff_base = v(xdut.xcore.xcella_base1) - v(xdut.xcore.xcellb_base1)
 let ic_a = -l.xdut.xind.xcoil.la#branch
 let ic_b = -l.xdut.xind.xcoil.lb#branch
 wrdata antiphase.dat diff_out diff_base ic_a ic_b

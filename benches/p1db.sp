@@ -42,8 +42,10 @@ xdut   rfin rfout det ena enb vcc 0  pa_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella.mid) v(xdut.xcore.xcella.emit1)
+* The core is extracted flat, so cell A's CE device is probed by the names
+* that the core's top cell labels.
+save v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1)
 run
-wrdata sweep.dat v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella.mid) v(xdut.xcore.xcella.emit1)
+wrdata sweep.dat v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1)
 .endc
 .end

@@ -78,9 +78,11 @@ def scratch(name, text):
 
 
 def simulate(config, bench, corner, log):
+    # a run folder of its own, so that runs of one bench may go side by side
+    out = config.parent / "runs" / f"{bench}_{corner}"
     result = subprocess.run(
         ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-         "--samples", "0"],
+         "--samples", "0", "--out", str(out.relative_to(ROOT))],
         cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     figures = {}

@@ -13,8 +13,8 @@ PERIODS  = 5
 MIN_HOLD = 2.5e-9
 
 # cell A probes: CE collector (CB emitter) and CE emitter
-CE_COLLECTOR = "v(xdut.xcore.xcella.mid)"
-CE_EMITTER   = "v(xdut.xcore.xcella.emit1)"
+CE_COLLECTOR = "v(xdut.xcore.xcella_mid)"
+CE_EMITTER   = "v(xdut.xcore.xcella_emit1)"
 
 
 def plateaus(time, level):
