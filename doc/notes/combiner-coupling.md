@@ -7,4 +7,4 @@ The coil coupling is chosen on the isolation bench at its four corners, with the
 | 0.30 | 11.78 | 10.72 | 10.70 | 11.09 | 10.70 |
 | 0.35 | 11.32 | 10.22 | 10.21 | 10.65 | 10.21 |
 
-k = 0.30 already misses the 11 dB floor by 0.30 dB at ss_hot, so k stays at 0.30 (Lx 0.918 nH, C2 0.624 pF drawn) and the figure is recorded here. The 10 dB isolation row still holds with 0.70 dB to spare. A schematic sweep had given 11.28 dB at k = 0.30, before the extracted wiring (about 67 fF on each cell-side port and 62 fF on common) and the retuned feed tank cost some 0.6 dB. Moving C2 away from its equation value only trades the corners against each other: 19.8 um sides gave 10.81 dB worst (ff_cold) and 18.5 um gave 10.15 dB (isolation bench, working tree of the main branch).
+k = 0.30 already misses the 11 dB floor by 0.30 dB at ss_hot, so k stays at 0.30 (Lx 0.918 nH, C2 0.624 pF drawn) and the figure is recorded here. The 10 dB isolation row still holds with 0.70 dB to spare. A schematic sweep had given 11.28 dB at k = 0.30, before the extracted wiring (about 67 fF on each cell-side port and 62 fF on common) and the retuned feed tank cost some 0.6 dB. Moving C2 away from its equation value only trades the corners against each other: 19.8 um sides gave 10.81 dB worst (ff_cold) and 18.5 um gave 10.15 dB (isolation bench, commit 17a4992 with C2 set in a scratch copy).

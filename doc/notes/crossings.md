@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). The runs are of the working tree on branch repairs.
+Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). Where each run was made is given with its table.
 
 ## 1. Corners
 
@@ -13,26 +13,37 @@ The crossings are listed in the next table. The passive corner moves the cell cu
 | ss_bcs_cold | ss, wcs | bcs, bcs | -40 C | 1.6 V | 1.32 V |
 | ff_wcs_hot | ff, bcs | wcs, wcs | 85 C | 1.4 V | 1.08 V |
 
-## 2. Results
+## 2. Results on the extracted core
 
-The bench chosen for each block and its main figures are given below. Every row of the specification and every project row that these benches feed is met at all four crossings.
+The cells, the combiner, the mirrors, bias_ref and supply_bypass were run again after the core was drawn and the output network retuned on it, with `design/extra_runs.py crossings --bench sparam bias_loop startup supply` at commit c0662df. Every row that these benches feed is met at all four crossings.
+
+| block | bench | figure | ff_hot_low | ss_cold_high | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| unit_cell, combiner | sparam | S21 at 5 GHz (dB) | 23.27 | 22.75 | 23.13 | 22.60 |
+| | | flatness, 4.5 to 5.5 GHz (dB) | 0.16 | 0.17 | 0.17 | 0.14 |
+| | | S21 peak (GHz) | 5.01 | 4.88 | 4.91 | 5.00 |
+| | | least mu, 0.1 to 20 GHz, all states | 1.0034 | 1.0020 | 1.0027 | 1.0025 |
+| | | cell current, both on (mA) | 15.28 | 13.22 | 16.42 | 12.09 |
+| bias_mirror | bias_loop | phase margin (deg) | 47.3 | 56.9 | 54.4 | 49.4 |
+| bias_ref | startup | settling after the ramp (us) | 0.86 | 0.85 | 0.82 | 0.83 |
+| supply_bypass | supply | VCC impedance, in band and peak (ohm) | 1.53, 7.99 | 1.30, 7.17 | 1.54, 7.92 | 1.30, 7.18 |
+
+The bias loop keeps the least margin at ff_hot_low, 2.3 degrees over the specification's 45 degrees, because the fast hot devices raise the loop's crossover. The cells carry 16.42 mA at ss_bcs_cold, 0.5 % under the 16.5 mA top of the window that the sparam bench enforces.
+
+## 3. Results on the schematic core
+
+The detector and the Vcas divider (p1db) were run at the crossings only before the core was drawn, on the schematic at the head of the repairs branch (2fd1e8f), with the output network of that branch. They are not rerun on the extracted core yet, which signoff/pending lists. The figures of that run are below, with the blocks above for comparison.
 
 | block | bench | figure | ff_hot_low | ss_cold_high | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
 | unit_cell, combiner | sparam | S21 at 5 GHz (dB) | 22.93 | 22.28 | 22.85 | 22.06 |
-| | | flatness, 4.5 to 5.5 GHz (dB) | 0.21 | 0.15 | 0.17 | 0.12 |
-| | | S21 peak (GHz) | 5.19 | 4.82 | 5.10 | 4.89 |
-| | | least mu, 0.1 to 20 GHz, all states | 1.0034 | 1.0020 | 1.0027 | 1.0025 |
 | | | cell current, both on (mA) | 15.23 | 13.18 | 16.36 | 12.05 |
-| bias_mirror | bias_loop | phase margin (deg) | 57.1 | 65.7 | 64.1 | 58.4 |
-| bias_ref | startup | settling after the ramp (us) | 0.86 | 0.83 | 0.80 | 0.82 |
 | detector | detector | least slope, A, B, both (mV/dB) | 13.08 | 14.47 | 13.70 | 13.81 |
 | | | DET at -2 dBm output (V) | 0.156 | 0.189 | 0.230 | 0.109 |
 | vcas_divider | p1db | P1dB (dBm) | 10.23 | 10.95 | 11.24 | 10.05 |
 | | | trough VCE, CE and CB (V) | 0.287, 0.114 | 0.313, 0.126 | 0.332, 0.143 | 0.276, 0.099 |
 | | | peak collector at the crossing's VCC (V) | 4.01 | 3.94 | 4.43 | 3.56 |
-| supply_bypass | supply | VCC impedance, in band and peak (ohm) | 1.53, 8.01 | 1.31, 7.18 | 1.54, 7.94 | 1.31, 7.18 |
 
-## 3. Cases at the edge
+## 4. Cases at the edge
 
-Three figures sit at the edge of a budget rather than of a row. The cells carry 16.36 mA at ss_bcs_cold, 0.9 % under the 16.5 mA top of the window that the sparam bench enforces. DET at -2 dBm output falls to 0.109 V at ff_wcs_hot, inside the 0.1 to 0.55 V range of DET but under the 0.15 V that the detector budget keeps at ss_cold, because the high rppd of the load and the hot rectifier both lower the quiescent level (0.375 V at -12 dBm). The trough VCE of both devices lies under the stack budget's floors at every crossing, as it does at the signed-off corners since the output network was centred, while P1dB keeps at least 5 dB over its limit. None of the three is held by a row yet.
+Three figures of the schematic run sit at the edge of a budget rather than of a row. DET at -2 dBm output falls to 0.109 V at ff_wcs_hot, inside the 0.1 to 0.55 V range of DET but under the 0.15 V that the detector budget keeps at ss_cold, because the high rppd of the load and the hot rectifier both lower the quiescent level (0.375 V at -12 dBm). The trough VCE of both devices lies under the stack budget's floors at every crossing, as it does at the signed-off corners since the output network was centred, while P1dB keeps at least 5 dB over its limit. The peak collector voltage reaches 4.43 V at ss_bcs_cold. Each of the three is on the open list.

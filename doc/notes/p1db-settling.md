@@ -1,6 +1,6 @@
 # P1dB sweep held until the bias settles
 
-The first sweep held each level for 3 ns, and at ss_cold the gain was still falling at the end of each level, so it overstated P1dB. The cell bias and the devices' self-heating need several times their slowest time constant, about 5.5 ns, after each 1 dB step. The sweep now holds each of its 14 levels for 30 ns, with 1 dB steps from -17 to -6 dBm available, and `make p1db-long` runs the same sweep at 100 ns a level. The two agree within 0.01 dB at ss_cold, as the table below shows (working tree on branch repairs).
+The first sweep held each level for 3 ns, and at ss_cold the gain was still falling at the end of each level, so it overstated P1dB. The cell bias and the devices' self-heating need several times their slowest time constant, about 5.5 ns, after each 1 dB step. The sweep now holds each of its 14 levels for 30 ns, with 1 dB steps from -17 to -6 dBm available, and `make p1db-long` runs the same sweep at 100 ns a level. The two agree within 0.01 dB at ss_cold, as the table below shows (circuits at 75bea71, benches at cc7d9d7).
 
 | sweep | dwell | P1dB (dBm) | small-signal gain (dB) | run time |
 |---|---|---|---|---|
