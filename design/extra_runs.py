@@ -106,6 +106,12 @@ def p1db_long(corner):
     long_deck.write_text(DWELL_LINE.sub(f".param dwell = {LONG_DWELL}", deck))
     text = config.read_text().replace('deck = "benches/p1db.sp"',
                                       f'deck = "{long_deck.relative_to(ROOT)}"')
+
+    # a sweep some three times longer needs a longer time-out than the bench's
+    text, count = re.subn(r'(deck = "[^"]*p1db\.sp"\npost = "[^"]*"\n)minutes = \d+',
+                          r'\1minutes = 300', text)
+    if count != 1:
+        raise SystemExit("the p1db bench holds no minutes setting to lengthen")
     config.write_text(text)
 
     figures, verdicts, failed = simulate(config, "p1db", corner, folder / f"p1db_{corner}.log")

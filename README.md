@@ -16,45 +16,40 @@ The signal path is shown below.
                      ^bias_mirror B                  +----Lx(b)----+        |
                      |                                           detector tap -> detector -> DET
                     ENB            bias_ref (always on) biases both mirrors and the detector
+
+ VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-The blocks are listed in the next table, one file each under circuits/.
+The blocks are listed in the next table, one file each under circuits/. pa_core is drawn (layout/pa_core.py) and is simulated as its extracted netlist with capacitance. The inductor models, input_match, bias_ref, the detector and supply_bypass stay schematic.
 
 | block | ports | contents |
 |---|---|---|
 | pa_driver | rfin rfout det ena enb vcc gnd | top level |
-| pa_core | in_a in_b out_a out_b common rfout ena enb nbias vcc gnd | two unit_cell, two bias_mirror, Vcas divider, combiner capacitors and Riso |
+| pa_core | in_a in_b out_a out_b common rfout ena enb nbias vcc gnd | drawn core: two unit_cell, two bias_mirror, vcas_divider, combiner |
 | unit_cell | in bias vcas out gnd | npn13G2 CE under CB, 14 mA |
 | bias_mirror | nbias en bias vcc gnd | beta-helper mirror with NMOS enable switches |
-| bias_ref | nbias vcc gnd | always-on reference with start-up |
+| bias_ref | nbias vcc gnd | always-on reference with start-up and a compensated Vgs/R servo |
 | vcas_divider | vcc vcas gnd | cascode base divider |
-| combiner | common out_a out_b rfout gnd | C1 halves, C2, C3a, C3b, Cdc, Riso |
-| inductors | | coupled coil, Lin and Lfeed models, Q 10 at 5 GHz |
+| combiner | common out_a out_b rfout gnd | C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
+| output_inductors | out_a out_b common vcc | coupled coil (k 0.30) and Lfeed (1.5 nH), typed out by design/combiner.py |
+| inductors | | coupled coil and inductor models, Q 10 at 5 GHz |
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
 | detector | rf nbias det vcc gnd | tap, CE rectifier with RC hold, emitter follower |
+| supply_bypass | vcc gnd | 24 pF of cap_cmim and 48 pF behind rppd damping on the on-chip VCC |
+
+The core measures 499.5 by 258.7 um. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## 2. Results
 
-The figures below are the schematic results at the four corners of the specification, all from one whole `signoff run` at commit a8b4531. Rows not built yet are listed in signoff/pending and in section 4.
+The figures below come from one whole `signoff run` of both configurations at commit @COMMIT@ (.ci/run on a clean clone). Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics, and the core-alone isolation row runs in signoff/pa_core.toml. Rows not built yet are listed in signoff/pending and in section 4.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| S21 at 5 GHz, both on (dB) | at least 10 | 17.42 | 16.68 | 15.78 | 19.13 | sparam |
-| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.80 | 0.78 | 0.79 | 0.78 | sparam |
-| output P1dB at 5 GHz (dBm) | at least 5 | 8.98 | 7.11 | 7.38 | 9.30 | p1db |
-| isolation, 4.5 to 5.5 GHz (dB) | at least 10 | 16.58 | 13.36 | 13.36 | 17.54 | isolation |
-| least mu, 0.1 to 20 GHz, each of off, A, B, both | at least 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | sparam |
-| detector slope, least of A, B, both (mV/dB) | at least 10 | 14.10 | 14.10 | 13.53 | 14.28 | detector |
-| DC power, both on (mW) | at most 60 | 45.72 | | | | dcpower |
-| gain, -20 dBm tone through the whole circuit (dB) | at least 10 | 17.31 | 16.57 | 15.68 | 18.99 | top |
-| bias loop phase margin (deg) | at least 45 | 61.0 | 66.2 | 62.2 | 63.0 | bias_loop |
-| start-up settling after a 1 us ramp (us) | at most 2 | 0.83 | 0.93 | 0.91 | 0.81 | startup |
-| antiphase swing after 6.5 ns, share of the first ns | at most 0.5 | 0.008 | 0.007 | 0.022 | 0.014 | antiphase |
-| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -27.1 | -20.9 | -20.5 | -27.6 | sparam |
-| detector offset, both off (V), reported | none | 0.493 | 0.488 | 0.508 | 0.484 | dcpower |
-| CB peak collector voltage at 1.6 V (V), reported | none | 3.11 | 3.04 | 2.98 | 3.20 | p1db |
+@TABLE@
 
-The eight fixed-seed mismatch samples at tt give S21 from 17.15 to 17.69 dB, DC power from 44.1 to 49.3 mW and a detector offset from 0.457 to 0.541 V. Each cell carries 14.03 mA at tt, 12.33 mA at ss_cold, 13.55 mA at ss_hot and 14.25 mA at ff_cold (dcpower), inside the 11.5 to 16.5 mA that the P1dB budget needs. HD2, the model's agreement and every logic and flow row are not measured yet, because the model, pa_ctrl and the layout are not built.
+@MISMATCH@
+
+signoff/pa_core.toml finds no DRC error and an LVS match for the drawn core, and the project's own script (layout/rules.py) gives @TIE@ um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and @SPACE@ um as the least margin beside a wide line. Its planted layout fault, the trap capacitor C3b drawn with its plates swapped, fails LVS, and the planted circuit fault, bias_ref without its start-up branch, fails the startup row. HD2, the model's agreement and every logic and flow row are not measured yet, because the model and pa_ctrl are not built.
 
 ## 3. Use
 
@@ -65,10 +60,13 @@ The tools below must be on the machine. `signoff` is the project's sign-off comm
 | ngspice 45 | every bench |
 | IHP SG13G2 kit under PDK_ROOT | models |
 | signoff | sign-off of every configuration in signoff/ |
-| Python 3 with numpy, scikit-rf and pytest | measurement, combiner design, tests |
+| KLayout with the kit's PCells | layout/pa_core.py draws the core |
+| Python 3 with numpy, scikit-rf, klayout and pytest | measurement, combiner design, kit rule script, tests |
 
-The test command is `make test`. It runs the Python tests, then `signoff run` whole on each configuration in signoff/, then prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py.
+The test command is `make test`. It runs the Python tests, draws the core (`make layout`, which writes build/gds/pa_core.gds), then runs `signoff run` whole on each configuration in signoff/, then prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
+
+Two records are too long for CI and run from make. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/notes/crossings.md).
 
 ## 4. Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built, each with its reason. Design failures met on the way and their fixes are kept in doc/notes/, and the faults found in the plan are in doc/design_review.rst.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built, each with its reason. The model, pa_ctrl with its flow, the test mode, the split of the top into pa_analog and pa_driver, two of the four planted faults and the datasheet are not built yet. Four design items stay open with their figures: the stack budget's trough floors, the collector swing since the output network was centred, the coupling rule's 11 dB floor at k = 0.30, and the detector's headroom at one crossing. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
