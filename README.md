@@ -43,13 +43,39 @@ The core measures 499.5 by 258.7 um. Half of it is drawn and mirrored about the 
 
 ## 2. Results
 
-The figures below come from one whole `signoff run` of both configurations at commit @COMMIT@ (.ci/run on a clean clone). Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics, and the core-alone isolation row runs in signoff/pa_core.toml. Rows not built yet are listed in signoff/pending and in section 4.
+The figures below come from one whole `signoff run` of both configurations at commit 5d687c5 (.ci/run on a clean clone). Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics, and the core-alone isolation row runs in signoff/pa_core.toml. Rows not built yet are listed in signoff/pending and in section 4.
 
-@TABLE@
+The rows of the specification and the project's own rows are given below at the four corners. Rows marked reported carry no limit.
 
-@MISMATCH@
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| S21 at 5 GHz, both on (dB) | at least 10 | 22.99 | 22.60 | 21.67 | 24.30 | sparam |
+| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.14 | 0.18 | 0.22 | 0.18 | sparam |
+| output P1dB at 5 GHz (dBm) | at least 5 | 9.23 | 9.02 | 8.16 | 9.82 | p1db |
+| isolation, 4.5 to 5.5 GHz (dB) | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | isolation |
+| isolation of the core alone (dB), pa_core configuration | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | isolation |
+| least mu, 0.1 to 20 GHz, each of off, A, B, both | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | sparam |
+| detector slope, least of A, B, both (mV/dB) | at least 10 | 13.90 | 14.01 | 13.41 | 14.06 | detector |
+| DC power, both on (mW) | at most 60 | 45.86 |  |  |  | dcpower |
+| gain, -20 dBm tone through the whole circuit (dB) | at least 10 | 22.92 | 22.52 | 21.59 | 24.23 | top |
+| bias loop phase margin (deg) | at least 45 | 51.8 | 57.9 | 53.6 | 53.2 | bias_loop |
+| start-up settling after a 1 us ramp (us) | at most 2 | 0.83 | 0.96 | 0.91 | 0.80 | startup |
+| antiphase swing after 6.5 ns, share of the first ns | at most 0.5 | 0.019 | 0.002 | 0.020 | 0.017 | antiphase |
+| on-chip VCC impedance, 4.5 to 11 GHz (ohm) | at most 2 | 1.41 | 1.30 | 1.30 | 1.54 | supply |
+| on-chip VCC impedance peak, 0.1 to 20 GHz (ohm) | at most 10 | 7.49 | 7.17 | 7.17 | 7.89 | supply |
+| S21 peak frequency, both on (GHz) | 4.5 to 5.5 | 4.94 | 4.86 | 4.81 | 5.05 | sparam |
+| enable settling, cells 2 % and DET 3 mV (ns) | at most 240 | 154 | 181 | 188 | 124 | enable_settling |
+| bias_ref loops, equivalent phase margin (deg) | at least 45 | 74.9 | 74.9 | 74.9 | 74.9 | ref_loops |
+| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -14.8 | -14.5 | -13.8 | -14.3 | sparam |
+| detector offset, both off (V), reported | none | 0.493 | 0.488 | 0.508 | 0.484 | dcpower |
+| CB peak collector voltage at 1.6 V (V), reported | none | 4.02 | 3.86 | 3.66 | 4.36 | p1db |
+| least mu, 1 to 20 GHz, all states, reported | none | 1.0290 | 1.0283 | 1.0299 | 1.0270 | sparam |
+| S21 at 2.5 GHz, both on (dB), reported | none | 17.98 | 17.84 | 17.00 | 19.02 | sparam |
+| VCC ripple at the -20 dBm tone (mV peak to peak), reported | none | 24.4 | 21.4 | 19.1 | 31.3 | top |
 
-signoff/pa_core.toml finds no DRC error and an LVS match for the drawn core, and the project's own script (layout/rules.py) gives @TIE@ um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and @SPACE@ um as the least margin beside a wide line. Its planted layout fault, the trap capacitor C3b drawn with its plates swapped, fails LVS, and the planted circuit fault, bias_ref without its start-up branch, fails the startup row. HD2, the model's agreement and every logic and flow row are not measured yet, because the model and pa_ctrl are not built.
+The eight fixed-seed mismatch samples at tt give S21 from 22.65 to 23.12 dB, DC power from 41.4 to 47.7 mW, a detector offset from 0.450 to 0.497 V, isolation from 11.79 to 11.86 dB and an antiphase ratio from 0.016 to 0.020. The two cell currents differ by -17.2 to +14.5 % of their mean over the samples (cell_imbalance_mismatch), because each mirror sets its own cell. With no mismatch each cell carries 14.07 mA at tt, 12.40 mA at ss_cold, 13.62 mA at ss_hot and 14.28 mA at ff_cold (dcpower), inside the 11.5 to 16.5 mA that the P1dB budget needs. DET at -2 dBm output is 0.154 V or more at every corner (detector), and the trough VCE at the sweep level nearest compression is 0.216 to 0.383 V for the CE device and 0.090 to 0.126 V for the CB device (p1db), under the stack budget's floors, which signoff/pending keeps open.
+
+signoff/pa_core.toml finds no DRC error and an LVS match for the drawn core, and the project's own script (layout/rules.py) gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line. Its planted layout fault, the trap capacitor C3b drawn with its plates swapped, fails LVS, and the planted circuit fault, bias_ref without its start-up branch, fails the startup row. HD2, the model's agreement and every logic and flow row are not measured yet, because the model and pa_ctrl are not built.
 
 ## 3. Use
 
