@@ -352,8 +352,8 @@ def test_table_refuses_garbled_files(tmp_path, text):
         read_table(path)
 
 
-@pytest.mark.parametrize("module", ["sparam", "p1db", "isolation", "detector",
-                                    "dcpower", "top", "startup", "antiphase"])
+@pytest.mark.parametrize("module", ["sparam", "p1db", "isolation", "detector", "dcpower",
+                                    "top", "startup", "antiphase", "enable_settling", "ref_loops"])
 def test_entry_point_fails_on_an_empty_run(tmp_path, module):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", f"measure.{module}"], cwd=ROOT,

@@ -2,16 +2,12 @@
 # test_settling.py   known answers for the loop and enable settling benches
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from measure import enable_settling, ref_loops
 from measure.rf import MeasureError, phase_margin_from_ring, ring_ratio
-from tests.test_measure import ROOT, write_table
+from tests.test_measure import write_table
 
 
 def figures_of(capsys):
@@ -153,15 +149,6 @@ def test_enable_settling_refuses_a_dead_cell(tmp_path):
     enable_record(tmp_path / "enable_settling.dat", dead_cell="ic_b")
     with pytest.raises(MeasureError):
         enable_settling.measure(tmp_path)
-
-
-@pytest.mark.parametrize("module", ["enable_settling", "ref_loops"])
-def test_entry_point_fails_on_an_empty_run(tmp_path, module):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", f"measure.{module}"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
 
 
 # ----------------------------------------------------------------------------
