@@ -303,8 +303,7 @@ def build(layout, name="bias_mirror", labels=True):
         "gnd":   ("Metal3", box(0.0, 0.0, 2.0, 1.3)),
     }
     if labels:
-        for port, (metal, area) in pins.items():
-            dv.label(cell, port, metal, area.center().x, area.center().y)
+        dv.label_pins(cell, pins)
     return cell, pins, probes
 
 
@@ -319,5 +318,4 @@ def db_box(x1, y1, x2, y2):
 if __name__ == "__main__":
     layout = dv.new_layout()
     build(layout)
-    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(ROOT, "build", "gds", "bias_mirror.gds"))
+    dv.write_block(layout, ROOT, "bias_mirror")

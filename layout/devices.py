@@ -137,6 +137,19 @@ def label(cell, text, name, x, y):
     cell.shapes(layer(cell.layout(), name, text=True)).insert(db.Text(text, db.Trans(x, y)))
 
 
+def label_pins(cell, pins):
+    """Label each pin box at its centre with its port name."""
+    for port, (metal, area) in pins.items():
+        label(cell, port, metal, area.center().x, area.center().y)
+
+
+def write_block(layout, root, name):
+    """Write a standalone block to build/gds/NAME.gds under root."""
+    folder = os.path.join(root, "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, f"{name}.gds"))
+
+
 def via_array(cell, name, area):
     """Fill area with cuts of one via layer, centred; area is the cut region plus enclosure."""
     size, space, enclosure = (um(v) for v in VIA_RULES[name])

@@ -83,8 +83,7 @@ def build(layout, name="path", labels=False):
         probes[net] = (metal, point + dv.db.Vector(0, um(MIRROR_Y)))
 
     if labels:
-        for port, (metal, area) in pins.items():
-            dv.label(cell, port, metal, area.center().x, area.center().y)
+        dv.label_pins(cell, pins)
     return cell, pins, probes
 
 
@@ -95,5 +94,4 @@ def build(layout, name="path", labels=False):
 if __name__ == "__main__":
     layout = dv.new_layout()
     build(layout, labels=True)
-    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(ROOT, "build", "gds", "path.gds"))
+    dv.write_block(layout, ROOT, "path")

@@ -199,8 +199,7 @@ def build(layout, name="unit_cell", labels=True):
         "gnd":  ("Metal3", gnd_pin),
     }
     if labels:
-        for port, (metal, area) in pins.items():
-            dv.label(cell, port, metal, area.center().x, area.center().y)
+        dv.label_pins(cell, pins)
     return cell, pins, probes
 
 
@@ -211,5 +210,4 @@ def build(layout, name="unit_cell", labels=True):
 if __name__ == "__main__":
     layout = dv.new_layout()
     build(layout)
-    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(ROOT, "build", "gds", "unit_cell.gds"))
+    dv.write_block(layout, ROOT, "unit_cell")
