@@ -1,7 +1,7 @@
 antiphase bench, opposite kicks at the two cells, both paths on
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply ramp from zero through bond wire
 vcc    vcc_pad 0       pwl(0 0 20n {vdd})
@@ -18,7 +18,7 @@ renb   enb_src enb     1k
 rin    rfin    0       50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 * opposite 20 ps current kicks at the collectors and at the CE bases at 300 ns
 * The kick waits until 300 ns because the cells reach full current only about

@@ -1,7 +1,7 @@
 dcpower bench, supply ramp, both paths on then both off
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply ramp from zero through bond wire
 vcc    vcc_pad 0       pwl(0 0 20n {vdd})
@@ -18,7 +18,7 @@ renb   enb_src enb     1k
 rin    rfin    0       50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
 .control

@@ -1,7 +1,7 @@
 detector bench, stepped output power in states A, B and both
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply through bond wire
 vcc    vcc_pad 0       {vdd}
@@ -28,7 +28,7 @@ vac    source  drive   dc 0 ac 1
 rsrc   drive   rfin    50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
 .control

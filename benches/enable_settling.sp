@@ -1,7 +1,7 @@
 enable_settling bench, enables stepped off, A, B, both, off under the tester tone
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply ramp from zero through bond wire
 vcc    vcc_pad 0       dc {vdd} pwl(0 0 20n {vdd})
@@ -26,7 +26,7 @@ vac    source  drive   dc 0 ac 1
 rsrc   drive   rfin    50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
 .control

@@ -1,7 +1,7 @@
 p1db bench, transient power sweep at 5 GHz, both paths on
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply through bond wire
 vcc    vcc_pad 0       {vdd}
@@ -34,7 +34,7 @@ brf    source  0       v = 0.632456 * pow(10, v(level) / 20) * sin(2 * 3.1415926
 rsrc   source  rfin    50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
 .tran 2p {levels * dwell} 0 4p

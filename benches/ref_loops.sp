@@ -1,7 +1,7 @@
 ref_loops bench, kicked transients of the two loops in bias_ref
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply ramp from zero through bond wire
 vcc    vcc_pad 0       pwl(0 0 20n {vdd})
@@ -18,7 +18,7 @@ renb   enb_src enb     1k
 rin    rfin    0       50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 * kicks, small signal
 * The constant-gm loop is kicked at its NMOS gate and the Vgs/R servo at the

@@ -1,7 +1,7 @@
 sparam bench, four enable states
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply through bond wire
 vcc    vcc_pad 0       {vdd}
@@ -18,7 +18,7 @@ renb   enb_src enb     1k
 vport1 rfin    0       dc 0 ac 1 portnum 1 z0 50
 vport2 rfout   0       dc 0 ac 0 portnum 2 z0 50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .control
 set num_threads=1

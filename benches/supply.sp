@@ -1,7 +1,7 @@
 supply bench, on-chip VCC impedance through the bond wire
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply through bond wire
 vcc    vcc_pad 0       {vdd}
@@ -21,7 +21,7 @@ rload  rfout   0       50
 * 1 A test current into on-chip VCC, so v(vcc) reads in ohms
 itest  0       vcc     dc 0 ac 1
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .control
 set num_threads=1

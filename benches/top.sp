@@ -1,7 +1,7 @@
 top bench, 5 GHz tone at -20 dBm through the whole circuit
 
 .include circuits/input_match.spice
-.include circuits/pa_driver.spice
+.include circuits/pa_analog.spice
 
 * supply ramp from zero through bond wire
 vcc    vcc_pad 0       pwl(0 0 20n {vdd})
@@ -19,7 +19,7 @@ vrf    source  0       dc 0 sin(0 63.2456m 5e9)
 rsrc   source  rfin    50
 rload  rfout   0       50
 
-xdut   rfin rfout det ena enb vcc 0  pa_driver
+xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
 .control

@@ -1,14 +1,14 @@
 * ----------------------------------------------------------------------------
-* pa_driver.spice   5 GHz two-way combined PA driver, top level
+* pa_analog.spice   analog top of the PA driver
 * ----------------------------------------------------------------------------
 
-.subckt pa_driver rfin rfout det ena enb vcc gnd
+.subckt pa_analog rfin rfout det en_a en_b vcc gnd
 
 * input match
 xmatch  rfin  in_a  in_b  gnd                   input_match
 
 * core
-xcore   in_a  in_b  out_a out_b common rfout ena enb nbias vcc gnd  pa_core
+xcore   in_a  in_b  out_a out_b common rfout en_a en_b nbias vcc gnd  pa_core
 
 * off-core inductors
 xind    out_a out_b common vcc                  output_inductors
@@ -22,4 +22,4 @@ xdet    rfout nbias det vcc gnd                 detector
 * supply bypass
 xbyp    vcc   gnd                               supply_bypass
 
-.ends pa_driver
+.ends pa_analog
