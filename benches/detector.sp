@@ -30,7 +30,7 @@ rload  rfout   0       50
 
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -36,8 +36,8 @@ rload  rfout   0       50
 
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
-.options method=gear reltol=1e-4
-.tran 2p {levels * dwell} 0 4p
+.options method=gear reltol=1e-3
+.tran 5p {levels * dwell} 0 5p
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,7 +9,7 @@ from .rf import MeasureError, window_mean
 from .sparam import CELL_WINDOW
 from .spicedata import column, read_table
 
-KICK  = 300e-9
+KICK  = 5e-9
 EARLY = (KICK + 0.2e-9, KICK + 1.2e-9)
 LATE  = (KICK + 6.5e-9, KICK + 7.5e-9)
 
