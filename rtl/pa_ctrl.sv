@@ -38,13 +38,17 @@ module pa_ctrl #(
 
   // dwell and state counters
   // States count off, A, B, both, so bit 0 enables path A and bit 1 path B.
+  // The edge that hands the enables to the sequencer loads dwell 0 of the off
+  // state, because running is still low there. Counting on from the cleared
+  // value would cut the first off state of every test to DWELL - 1 cycles.
   logic [COUNT_BITS-1:0] dwell, dwell_next;
   logic [1:0]            state, state_next;
+  logic                  running;
 
   always_comb begin
     dwell_next = dwell + 1'b1;
     state_next = state;
-    if (!test_sync) begin
+    if (!test_sync || !running) begin
       dwell_next = '0;
       state_next = 2'd0;
     end else if (dwell == LAST) begin
@@ -56,17 +60,19 @@ module pa_ctrl #(
   // registered outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dwell  <= '0;
-      state  <= 2'd0;
-      en_a   <= 1'b0;
-      en_b   <= 1'b0;
-      sample <= 1'b0;
+      dwell   <= '0;
+      state   <= 2'd0;
+      running <= 1'b0;
+      en_a    <= 1'b0;
+      en_b    <= 1'b0;
+      sample  <= 1'b0;
     end else begin
-      dwell  <= dwell_next;
-      state  <= state_next;
-      en_a   <= test_sync ? state_next[0] : ena;
-      en_b   <= test_sync ? state_next[1] : enb;
-      sample <= test_sync && dwell_next == LAST;
+      dwell   <= dwell_next;
+      state   <= state_next;
+      running <= test_sync;
+      en_a    <= test_sync ? state_next[0] : ena;
+      en_b    <= test_sync ? state_next[1] : enb;
+      sample  <= test_sync && dwell_next == LAST;
     end
   end
 
