@@ -8,7 +8,7 @@ BENCH   ?= top
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all design test pytest signoff sim pending clean p1db-long crossings
+.PHONY: all design test pytest signoff sim pending clean p1db-long crossings flow
 
 all: design signoff
 
@@ -45,6 +45,10 @@ p1db-long: layout
 
 crossings: layout
 	$(PYTHON) design/extra_runs.py crossings --jobs $(JOBS)
+
+# pa_ctrl through the stock OpenROAD flow, netlist in build/flow/pa_ctrl.v
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 pending:
 	@cat signoff/pending

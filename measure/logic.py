@@ -43,12 +43,12 @@ def tool(name):
     return path
 
 
-def simulate(sources, folder, name):
+def simulate(sources, folder, name, options=("-Wall",)):
     """Compiles the sources with Icarus and returns what vvp printed."""
     folder = Path(folder).resolve()
     image = folder / f"{name}.vvp"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(image)] + [str(path) for path in sources],
+        [tool("iverilog"), "-g2012", *options, "-o", str(image)] + [str(path) for path in sources],
         capture_output=True, text=True, timeout=TIMEOUT)
     (folder / f"{name}.compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.is_file():
@@ -65,15 +65,17 @@ def simulate(sources, folder, name):
     return run.stdout
 
 
-def measure(folder):
+def measure(folder, design=None, options=("-Wall",), prefix=""):
+    """Both testbenches on the RTL, or on other design sources such as a netlist."""
+    design = [RTL] if design is None else list(design)
     figures = {}
     for bench, name, tally, tally_name, least in RUNS:
-        text = simulate([RTL, BENCHES / f"{bench}.sv"], folder, bench)
+        text = simulate(design + [BENCHES / f"{bench}.sv"], folder, prefix + bench, options)
         checked = count(text, tally, bench)
         if checked < least:
             raise MeasureError(f"{bench}: {checked} {tally}, at least {least} expected")
-        figures[name] = count(text, name, bench)
-        figures[tally_name] = checked
+        figures[prefix + name] = count(text, name, bench)
+        figures[prefix + tally_name] = checked
     return figures
 
 

@@ -6,8 +6,8 @@
 
 module pa_ctrl_tb;
 
-  localparam int  DWELL   = 16;
-  localparam real PERIOD  = 20.0;
+  localparam int  DWELL         = 16;
+  localparam real PERIOD        = 20.0;
   localparam int  RANDOM_CYCLES = 6000;
 
   logic       clk = 1'b0;
