@@ -46,6 +46,11 @@ p1db-long: layout
 crossings: layout
 	$(PYTHON) design/extra_runs.py crossings --jobs $(JOBS)
 
+# model bench and model sweeps at every corner, two runs side by side
+.PHONY: model-curves
+model-curves: layout
+	$(PYTHON) model/curves.py --jobs 2
+
 pending:
 	@cat signoff/pending
 
