@@ -50,6 +50,11 @@ crossings: layout
 flow:
 	$(PYTHON) flow/run.py build/flow
 
+# model bench and model sweeps at every corner, two runs side by side
+.PHONY: model-curves
+model-curves: layout
+	$(PYTHON) model/curves.py --jobs 2
+
 pending:
 	@cat signoff/pending
 
