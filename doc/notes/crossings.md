@@ -30,20 +30,21 @@ The cells, the combiner, the mirrors, bias_ref and supply_bypass were run again 
 
 The bias loop keeps the least margin at ff_hot_low, 2.3 degrees over the specification's 45 degrees, because the fast hot devices raise the loop's crossover. The cells carry 16.42 mA at ss_bcs_cold, 0.5 % under the 16.5 mA top of the window that the sparam bench enforces.
 
-## 3. Results on the schematic core
+## 3. Detector and P1dB on the extracted core
 
-The detector and the Vcas divider (p1db) were run at the crossings only before the core was drawn, on the schematic at the head of the repairs branch (2fd1e8f), with the output network of that branch. They are not rerun on the extracted core yet, which signoff/pending lists. The figures of that run are below, with the blocks above for comparison.
+The detector and the Vcas divider (p1db) were run at the crossings on the extracted core with `design/extra_runs.py crossings --bench detector p1db --jobs 2` at commit a50561a, with the integration method of the tone benches (doc/notes/transient-integration.md). Every row that they feed is met at all four crossings. The peak collector voltage is taken at the crossing's own VCC.
 
 | block | bench | figure | ff_hot_low | ss_cold_high | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| unit_cell, combiner | sparam | S21 at 5 GHz (dB) | 22.93 | 22.28 | 22.85 | 22.06 |
-| | | cell current, both on (mA) | 15.23 | 13.18 | 16.36 | 12.05 |
-| detector | detector | least slope, A, B, both (mV/dB) | 13.08 | 14.47 | 13.70 | 13.81 |
-| | | DET at -2 dBm output (V) | 0.156 | 0.189 | 0.230 | 0.109 |
-| vcas_divider | p1db | P1dB (dBm) | 10.23 | 10.95 | 11.24 | 10.05 |
-| | | trough VCE, CE and CB (V) | 0.287, 0.114 | 0.313, 0.126 | 0.332, 0.143 | 0.276, 0.099 |
-| | | peak collector at the crossing's VCC (V) | 4.01 | 3.94 | 4.43 | 3.56 |
+| detector | detector | least slope, A, B, both (mV/dB) | 13.21 | 14.83 | 14.03 | 13.93 |
+| | | DET at -12 dBm output, both (V) | 0.417 | 0.455 | 0.485 | 0.373 |
+| | | DET at -2 dBm output, both (V) | 0.155 | 0.186 | 0.227 | 0.107 |
+| vcas_divider | p1db | P1dB (dBm) | 8.79 | 9.43 | 9.64 | 8.63 |
+| | | trough VCE, CE and CB (V) | 0.272, 0.096 | 0.345, 0.116 | 0.326, 0.133 | 0.295, 0.085 |
+| | | peak collector at the crossing's VCC (V) | 3.73 | 3.87 | 4.16 | 3.45 |
+
+Before the core was drawn, the same benches ran on the schematic at 2fd1e8f, with the output network of that time. They gave least slopes of 13.08 to 14.47 mV/dB, DET at -2 dBm of 0.109 to 0.230 V and P1dB of 10.05 to 11.24 dBm.
 
 ## 4. Cases at the edge
 
-Three figures of the schematic run sit at the edge of a budget rather than of a row. DET at -2 dBm output falls to 0.109 V at ff_wcs_hot, inside the 0.1 to 0.55 V range of DET but under the 0.15 V that the detector budget keeps at ss_cold, because the high rppd of the load and the hot rectifier both lower the quiescent level (0.375 V at -12 dBm). The trough VCE of both devices lies under the stack budget's floors at every crossing, as it does at the signed-off corners since the output network was centred, while P1dB keeps at least 5 dB over its limit. The peak collector voltage reaches 4.43 V at ss_bcs_cold. Each of the three is on the open list.
+Three figures sit at the edge of a budget rather than of a row. DET at -2 dBm output falls to 0.107 V at ff_wcs_hot on the extracted core, inside the 0.1 to 0.55 V range of DET but under the 0.15 V that the detector budget keeps at ss_cold, because the high rppd of the load and the hot rectifier both lower the quiescent level (0.373 V at -12 dBm). The trough VCE of both devices lies under the stack budget's floors at every crossing, as it does at the signed-off corners since the output network was centred, while P1dB keeps at least 3.6 dB over its limit. The peak collector voltage reaches 4.16 V at ss_bcs_cold. Each of the three is on the open list.
