@@ -1,6 +1,6 @@
 # pa_driver
 
-pa_driver is a 5 GHz two-way power-combined PA driver for a radio transceiver on IHP SG13G2. One 50 ohm input feeds two identical npn13G2 cascode cells through a shared L-section match. Each cell has its own beta-helper bias mirror with an enable (ENA, ENB), so path A, path B, both or neither can be selected. The cells meet in a lumped Wilkinson combiner built as a delta non-inverting coupled coil with a second-harmonic trap and an rppd isolation resistor, and an HBT envelope detector taps the combined output. It runs from a single 1.4 to 1.6 V supply over -40 to 85 C.
+pa_driver is a 5 GHz two-way power-combined PA driver for a radio transceiver on IHP SG13G2. One 50 ohm input feeds two identical npn13G2 cascode cells through a shared L-section match. Each cell has its own beta-helper bias mirror with an enable, so path A, path B, both or neither can be selected through the ENA and ENB pins, which a small logic block, pa_ctrl, registers. pa_ctrl also runs a detector test mode that lets a production tester check each path from DET without RF probing. The cells meet in a lumped Wilkinson combiner built as a delta non-inverting coupled coil with a second-harmonic trap and an rppd isolation resistor, and an HBT envelope detector taps the combined output. It runs from a 1.4 to 1.6 V analog supply and a 1.08 to 1.32 V logic supply over -40 to 85 C. doc/datasheet.md is its datasheet.
 
 ## 1. Block diagram
 
@@ -20,11 +20,13 @@ The signal path is shown below.
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-The blocks are listed in the next table, one file each under circuits/. pa_core is drawn (layout/pa_core.py) and is simulated as its extracted netlist with capacitance. The inductor models, input_match, bias_ref, the detector and supply_bypass stay schematic.
+The blocks are listed in the next table, one file each under circuits/ and rtl/. pa_core is drawn (layout/pa_core.py) and is simulated as its extracted netlist with capacitance. The inductor models, input_match, bias_ref, the detector and supply_bypass stay schematic. pa_ctrl goes through the kit's stock OpenROAD flow, and its routed netlist runs in ngspice's d_cosim with Icarus. model/pa_driver.va is a Verilog-A model of the RF path.
 
 | block | ports | contents |
 |---|---|---|
-| pa_driver | rfin rfout det ena enb vcc gnd | top level |
+| pa_driver | rfin rfout det ena enb clk rst_n test step1 step0 sample vcc vddd gnd | the IP: pa_analog, pa_ctrl in d_cosim, and the kit's buffer cells at the logic pins |
+| pa_analog | rfin rfout det en_a en_b vcc gnd | analog top |
+| pa_ctrl | clk rst_n ena enb test en_a en_b step[1:0] sample | enable register and test sequencer, rtl/pa_ctrl.sv |
 | pa_core | in_a in_b out_a out_b common rfout ena enb nbias vcc gnd | drawn core: two unit_cell, two bias_mirror, vcas_divider, combiner |
 | unit_cell | in bias vcas out gnd | npn13G2 CE under CB, 14 mA |
 | bias_mirror | nbias en bias vcc gnd | beta-helper mirror with NMOS enable switches |
@@ -36,6 +38,19 @@ The blocks are listed in the next table, one file each under circuits/. pa_core 
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
 | detector | rf nbias det vcc gnd | tap, CE rectifier with RC hold, emitter follower |
 | supply_bypass | vcc gnd | 24 pF of cap_cmim and 48 pF behind rppd damping on the on-chip VCC |
+
+The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which drives the mirrors' enables en_a and en_b one clock after it takes them in, and STEP and SAMPLE are its outputs for the tester.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| RFIN, RFOUT | RF | 50 ohm, AC coupled | input and combined output |
+| DET | analog output | 0.1 to 0.55 V | detector output, falls as the output power rises |
+| ENA, ENB | logic inputs of pa_ctrl | VDDD | path enables, registered into en_a and en_b |
+| CLK, RST_N, TEST | logic inputs of pa_ctrl | VDDD | 50 MHz clock, asynchronous reset (active low), test mode |
+| STEP[1:0], SAMPLE | logic outputs of pa_ctrl | VDDD | test-mode state, and the strobe in the last cycle of each state |
+| VCC | supply | 1.4 to 1.6 V | analog blocks |
+| VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
+| GND | ground | | common ground |
 
 The core measures 499.5 by 258.7 um. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
 
