@@ -16,17 +16,18 @@ xrxenb   enb_rx   enb    vddd gnd                        sg13g2_buf_1
 xrxtest  test_rx  test   vddd gnd                        sg13g2_buf_1
 
 * pa_ctrl as its gate-level netlist in Icarus
-* One threshold serves every VDDD because the receivers swing rail to rail.
-abridgein [clk_rx rst_rx ena_rx enb_rx test_rx] [clk_d rst_d ena_d enb_d test_d] receive
-.model receive adc_bridge in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p
-
-* The image path holds $ROOT, which signoff replaces in every file that a
-* deck includes. The d_cosim delay is cut from its 1 ns default to 10 ps.
-alogic [clk_d rst_d ena_d enb_d test_d] [en_a_d en_b_d step1_d step0_d sample_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pa_ctrl.vvp"] delay=10p
-
+* The bridges and d_cosim default to 1 ns of delay, and each is cut to a few
+* picoseconds so that the kit's cells set the edges. One input threshold
+* serves every VDDD because the receivers swing rail to rail, and the output
+* bridge swings to vlogic, the bench's VDDD. The image path holds $ROOT,
+* which signoff replaces in every file that a deck includes.
+abridgein  [clk_rx rst_rx ena_rx enb_rx test_rx] [clk_d rst_d ena_d enb_d test_d] receive
+alogic     [clk_d rst_d ena_d enb_d test_d] [en_a_d en_b_d step1_d step0_d sample_d] ctrl
 abridgeout [en_a_d en_b_d step1_d step0_d sample_d] [en_a_in en_b_in step1_in step0_in sample_in] drive
-.model drive dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic / 2} t_rise=50p t_fall=50p
+
+.model receive adc_bridge in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p
+.model ctrl    d_cosim    simulation="ivlng" sim_args=["$ROOT/build/cosim/pa_ctrl.vvp"] delay=10p
+.model drive   dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic / 2} t_rise=50p t_fall=50p
 
 * mirror enable drivers
 xdrva    en_a     en_a_in    vddd gnd                    sg13g2_buf_2

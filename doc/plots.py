@@ -12,14 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import detector, p1db                                   # noqa: E402
-from measure.rf import MeasureError, dbm_from_peak, tone_amplitude, window_mean  # noqa: E402
-from measure.rf import p1db as compression                          # noqa: E402
-from measure.spicedata import column, read_table, read_touchstone   # noqa: E402
+from measure import detector, p1db
+from measure.rf import MeasureError, dbm_from_peak, tone_amplitude, window_mean
+from measure.rf import p1db as compression
+from measure.spicedata import column, read_table, read_touchstone
 
 STATES = ("off", "a", "b", "both")
 NAMES  = {"off": "off", "a": "A", "b": "B", "both": "both"}
 STYLES = {"off": "-", "a": "-", "b": "--", "both": "-"}
+MARKS  = {"a": "o-", "b": "s--", "both": "^:"}
 SIZE   = (6.0, 4.0)
 DPI    = 100
 
@@ -94,10 +95,15 @@ def detector_curve(folder, state):
 # Figures
 # ----------------------------------------------------------------------------
 
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def save(figure, path, source):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py",
-                                            "Comment": f"made by doc/plots.py from {source}"})
+                                            "Comment": f"made by doc/plots.py from {shown(source)}"})
 
 
 def plot_sparam(plt, folder, corner, path):
@@ -112,7 +118,7 @@ def plot_sparam(plt, folder, corner, path):
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("frequency (GHz)")
     for axes in (top, bottom):
-        axes.axvspan(4.5, 5.5, color="0.9")
+        axes.axvspan(4.5, 5.5, color="0.9", label="4.5 to 5.5 GHz")
         axes.grid(True, which="both", alpha=0.3)
     top.legend(loc="lower right", ncol=2, fontsize="small")
     save(figure, path, folder)
@@ -146,8 +152,8 @@ def plot_detector(plt, folder, corner, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for state in detector.STATES:
         pout, volts = detector_curve(folder, state)
-        axes.plot(pout, volts, "o" + STYLES[state], label=NAMES[state])
-    axes.axvspan(-12, -2, color="0.9")
+        axes.plot(pout, volts, MARKS[state], label=NAMES[state], markerfacecolor="none")
+    axes.axvspan(-12, -2, color="0.9", label="-12 to -2 dBm")
     axes.set_xlabel("output power (dBm)")
     axes.set_ylabel("DET (V)")
     axes.set_title(f"DET against output power at 5 GHz (detector, {corner})")
@@ -175,7 +181,7 @@ def main(arguments=None):
         folder = run_folder(options.runs, bench, options.corner)
         path = Path(options.out) / f"{bench}_{options.corner}.png"
         plot(plt, folder, options.corner, path)
-        print(f"{path} from {folder}")
+        print(f"{shown(path)} from {shown(folder)}")
 
 
 if __name__ == "__main__":
