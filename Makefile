@@ -8,7 +8,7 @@ BENCH   ?= top
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all design test pytest signoff sim pending clean p1db-long crossings flow
+.PHONY: all design test pytest signoff sim pending clean p1db-long crossings flow cosim model-curves plots
 
 all: design signoff
 
@@ -27,7 +27,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -35,8 +35,29 @@ signoff: layout
 	echo; echo "signoff/pending, figures and parts not yet met:"; cat signoff/pending; \
 	exit $$status
 
+# pa_ctrl through the stock OpenROAD flow, routed netlist in build/flow/pa_ctrl.v
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+flow: build/flow/pa_ctrl.v
+
+build/flow/pa_ctrl.v: rtl/pa_ctrl.sv $(wildcard flow/*)
+	$(PYTHON) flow/run.py build/flow
+
+# the routed netlist as an Icarus image for d_cosim
+# The kit's flip-flop models clock through the delayed nets of their timing
+# checks, which Icarus drives only with -gspecify. The "sorry" lines for the
+# ifnone paths go to the log.
+cosim: build/cosim/pa_ctrl.vvp
+
+build/cosim/pa_ctrl.vvp: build/flow/pa_ctrl.v circuits/pa_ctrl_cosim.v
+	mkdir -p $(@D)
+	iverilog -g2012 -gspecify -s pa_ctrl_cosim -o $@ \
+	  $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v \
+	  circuits/pa_ctrl_cosim.v build/flow/pa_ctrl.v 2> build/cosim/iverilog.log \
+	  || { cat build/cosim/iverilog.log; rm -f $@; exit 1; }
+
 # one bench at one corner while designing
-sim: layout
+sim: layout cosim
 	signoff sim signoff/pa_driver.toml $(BENCH) --corner $(CORNER)
 
 # runs outside CI, in build/extra
@@ -46,14 +67,15 @@ p1db-long: layout
 crossings: layout
 	$(PYTHON) design/extra_runs.py crossings --jobs $(JOBS)
 
-# pa_ctrl through the stock OpenROAD flow, netlist in build/flow/pa_ctrl.v
-flow:
-	$(PYTHON) flow/run.py build/flow
-
 # model bench and model sweeps at every corner, two runs side by side
-.PHONY: model-curves
 model-curves: layout
 	$(PYTHON) model/curves.py --jobs 2
+
+# datasheet curves in doc/ from the runs under build/signoff, RUNS=FOLDER for
+# the spec folder of another run
+RUNS ?=
+plots:
+	$(PYTHON) doc/plots.py --corner $(CORNER) $(if $(RUNS),--runs $(RUNS))
 
 pending:
 	@cat signoff/pending
