@@ -63,7 +63,7 @@ set wr_vecnames
 * so trtol goes back to its default.
 set xtrtol=7
 save v(det) v(rfout) v(sample) v(step1) v(step0) v(level)
-tran 10p 1600n 0 10p uic
+tran 10p 1620n 0 10p uic
 wrdata testmode.dat v(det) v(rfout) v(sample) v(step1) v(step0) v(level)
 .endc
 .end

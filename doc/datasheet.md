@@ -83,7 +83,25 @@ With TEST high, pa_ctrl steps the paths through off, A, B and both, and repeats.
 
 ### 5.1 Tester procedure
 
-TESTER
+The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET falls as the output power rises, so a working path reads under the off state, and both paths together read under either path alone. The detector has no trim, and its off-state reading (its offset) is subtracted from every other reading.
+
+1. Apply VCC and VDDD, hold RST_N low, then release it with CLK running at 50 MHz. ENA and ENB may take any level, because the test mode overrides them.
+2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -26 dBm available at tt, and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
+3. Raise TEST. After the two-register synchroniser, pa_ctrl enters the off state with STEP at 0, and steps through A, B and both, 320 ns each.
+4. Read DET while SAMPLE is high in each state, and note the state from STEP. SAMPLE comes 300 ns after each enable change, and every enable change settles within 240 ns at every corner.
+5. Subtract the off reading from the readings of A, B and both, and apply the limits of the table below.
+6. Lower TEST. The counters clear, and en_a and en_b follow ENA and ENB again from the next clock edge.
+
+The pass limits of each state are given below, with the readings of the testmode bench at tt (commit COMMIT). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
+
+| state | STEP | pass limit | DET less the off reading at tt |
+|---|---|---|---|
+| off | 0 | reference (offset, reported) | DET_OFF |
+| A | 1 | at least 25 mV under the off reading | DET_A |
+| B | 2 | at least 25 mV under the off reading | DET_B |
+| both | 3 | at least 25 mV under the lower of A and B | DET_BOTH |
+
+A path that does not amplify leaves its state at the off reading and fails its own limit, and the both state then reads as the other path alone and fails its limit as well. The testmode bench runs this procedure on the whole circuit at every corner, with pa_ctrl as its routed netlist, and counts the states that break the order (order_errors).
 
 ## 6. Model
 

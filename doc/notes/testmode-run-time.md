@@ -1,6 +1,6 @@
 # testmode run time
 
-One pass of off, A, B and both lasts 1.28 us at 320 ns a state, and the tester tone must stay on from its levelling to the SAMPLE of the both state. The bench therefore ramps VCC and takes in both enables for 200 ns without RF, levels the tone from 220 to 280 ns for -3 dBm output with both paths on, raises TEST at 285 ns and stops at 1600 ns, 10 ns after the last SAMPLE, so 1.4 us of the run carry the 5 GHz tone. It saves only the six vectors that the reduction reads. The step count then depends on the integration settings, which the table below compares at tt.
+One pass of off, A, B and both lasts 1.28 us at 320 ns a state, and the tester tone must stay on from its levelling to the SAMPLE of the both state. The bench therefore ramps VCC and takes in both enables for 200 ns without RF, levels the tone from 220 to 280 ns for -3 dBm output with both paths on, raises TEST at 285 ns and stops at 1620 ns, 10 ns after the last SAMPLE, so 1.4 us of the run carry the 5 GHz tone. It saves only the six vectors that the reduction reads. The step count then depends on the integration settings, which the table below compares at tt.
 
 | run | method, reltol, largest step, trtol | time steps | run time | det_off_v | det_a_v | det_b_v | det_both_v |
 |---|---|---|---|---|---|---|---|
