@@ -98,15 +98,18 @@ The tools below must be on the machine. `signoff` is the project's sign-off comm
 
 | tool | use |
 |---|---|
-| ngspice 45 | every bench |
-| IHP SG13G2 kit under PDK_ROOT | models |
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| IHP SG13G2 kit under PDK_ROOT | models, standard cells, PCells |
 | signoff | sign-off of every configuration in signoff/ |
 | KLayout with the kit's PCells | layout/pa_core.py draws the core |
-| Python 3 with numpy, scikit-rf, klayout and pytest | measurement, combiner design, kit rule script, tests |
+| OpenVAF | compiles the Verilog-A model |
+| Icarus Verilog and Yosys | pa_ctrl's testbenches and its image for d_cosim |
+| OpenROAD-flow-scripts under FLOW_HOME | pa_ctrl from RTL to a routed netlist |
+| Python 3 with numpy, scikit-rf, klayout, pytest and matplotlib | measurement, combiner design, model fit, kit rule script, tests, plots |
 
-The test command is `make test`. It runs the Python tests, draws the core (`make layout`, which writes build/gds/pa_core.gds), then runs `signoff run` whole on each configuration in signoff/, then prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
+The test command is `make test`. It runs the Python tests, draws the core (`make layout`, which writes build/gds/pa_core.gds), takes pa_ctrl through the flow and compiles its routed netlist for d_cosim (`make flow` and `make cosim`, in build/flow and build/cosim), then runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
 
-Two records are too long for CI and run from make. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/notes/crossings.md).
+Records too long for CI run from make, in build/extra. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/notes/crossings.md), and `make model-curves` fits the model at every corner, sweeps it in output power and frequency, and writes model/corners.inc and doc/records/model_curves.md. `make plots` draws the datasheet's curves from a sign-off run.
 
 ## 4. Open items
 
