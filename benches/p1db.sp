@@ -36,7 +36,7 @@ rload  rfout   0       50
 
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .tran 5p {levels * dwell} 0 5p
 .control
 set num_threads=1
