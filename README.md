@@ -58,39 +58,24 @@ The core measures 499.5 by 258.7 um. Half of it is drawn and mirrored about the 
 
 ## 2. Results
 
-The figures below come from one whole `signoff run` of both configurations at commit 5d687c5 (.ci/run on a clean clone). Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics, and the core-alone isolation row runs in signoff/pa_core.toml. Rows not built yet are listed in signoff/pending and in section 4.
+One whole run of .ci/run on a clean clone at commit 06f727a, with an empty HOME, took 28 minutes 55 seconds on 8 cores (181 minutes of CPU). It ran 259 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml and signoff/pa_driver.toml both ended SIGNOFF PASS. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below.
 
-The rows of the specification and the project's own rows are given below at the four corners. Rows marked reported carry no limit.
+| row | limit | worst of the four corners | bench |
+|---|---|---|---|
+| S21 at 5 GHz, both on | at least 10 dB | 21.67 dB (ss_hot) | sparam |
+| S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.22 dB (ss_hot) | sparam |
+| output P1dB at 5 GHz | at least 5 dBm | 8.18 dBm (ss_hot) | p1db |
+| isolation, 4.5 to 5.5 GHz | at least 10 dB | 10.70 dB (ss_hot) | isolation |
+| least mu, 0.1 to 20 GHz, every enable state | above 1 | 1.0020 (ss_cold) | sparam |
+| detector slope, A, B and both | at least 10 mV/dB | 13.56 mV/dB (ss_hot) | detector |
+| DC power, both on, tt | at most 60 mW | 45.86 mW | dcpower |
+| gain of the whole IP, -20 dBm tone | at least 10 dB | 21.59 dB (ss_hot) | top |
+| test-mode readings out of order | 0 | 0 | testmode |
+| model gain against transistor S21 | at most 0.5 dB | 0.036 dB (ss_hot) | model |
+| HD2 at 0 dBm output (model), stretch | at most -30 dBc | -51.0 dBc (ss_hot) | model |
+| S11, 4.5 to 5.5 GHz, stretch | at most -10 dB | -13.8 dB (ss_hot) | sparam |
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| S21 at 5 GHz, both on (dB) | at least 10 | 22.99 | 22.60 | 21.67 | 24.30 | sparam |
-| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.14 | 0.18 | 0.22 | 0.18 | sparam |
-| output P1dB at 5 GHz (dBm) | at least 5 | 9.23 | 9.02 | 8.16 | 9.82 | p1db |
-| isolation, 4.5 to 5.5 GHz (dB) | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | isolation |
-| isolation of the core alone (dB), pa_core configuration | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | isolation |
-| least mu, 0.1 to 20 GHz, each of off, A, B, both | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | sparam |
-| detector slope, least of A, B, both (mV/dB) | at least 10 | 13.90 | 14.01 | 13.41 | 14.06 | detector |
-| DC power, both on (mW) | at most 60 | 45.86 |  |  |  | dcpower |
-| gain, -20 dBm tone through the whole circuit (dB) | at least 10 | 22.92 | 22.52 | 21.59 | 24.23 | top |
-| bias loop phase margin (deg) | at least 45 | 51.8 | 57.9 | 53.6 | 53.2 | bias_loop |
-| start-up settling after a 1 us ramp (us) | at most 2 | 0.83 | 0.96 | 0.91 | 0.80 | startup |
-| antiphase swing after 6.5 ns, share of the first ns | at most 0.5 | 0.019 | 0.002 | 0.020 | 0.017 | antiphase |
-| on-chip VCC impedance, 4.5 to 11 GHz (ohm) | at most 2 | 1.41 | 1.30 | 1.30 | 1.54 | supply |
-| on-chip VCC impedance peak, 0.1 to 20 GHz (ohm) | at most 10 | 7.49 | 7.17 | 7.17 | 7.89 | supply |
-| S21 peak frequency, both on (GHz) | 4.5 to 5.5 | 4.94 | 4.86 | 4.81 | 5.05 | sparam |
-| enable settling, cells 2 % and DET 3 mV (ns) | at most 240 | 154 | 181 | 188 | 124 | enable_settling |
-| bias_ref loops, equivalent phase margin (deg) | at least 45 | 74.9 | 74.9 | 74.9 | 74.9 | ref_loops |
-| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -14.8 | -14.5 | -13.8 | -14.3 | sparam |
-| detector offset, both off (V), reported | none | 0.493 | 0.488 | 0.508 | 0.484 | dcpower |
-| CB peak collector voltage at 1.6 V (V), reported | none | 4.02 | 3.86 | 3.66 | 4.36 | p1db |
-| least mu, 1 to 20 GHz, all states, reported | none | 1.0290 | 1.0283 | 1.0299 | 1.0270 | sparam |
-| S21 at 2.5 GHz, both on (dB), reported | none | 17.98 | 17.84 | 17.00 | 19.02 | sparam |
-| VCC ripple at the -20 dBm tone (mV peak to peak), reported | none | 24.4 | 21.4 | 19.1 | 31.3 | top |
-
-The eight fixed-seed mismatch samples at tt give S21 from 22.65 to 23.12 dB, DC power from 41.4 to 47.7 mW, a detector offset from 0.450 to 0.497 V, isolation from 11.79 to 11.86 dB and an antiphase ratio from 0.016 to 0.020. The two cell currents differ by -17.2 to +14.5 % of their mean over the samples (cell_imbalance_mismatch), because each mirror sets its own cell. With no mismatch each cell carries 14.07 mA at tt, 12.40 mA at ss_cold, 13.62 mA at ss_hot and 14.28 mA at ff_cold (dcpower), inside the 11.5 to 16.5 mA that the P1dB budget needs. DET at -2 dBm output is 0.154 V or more at every corner (detector), and the trough VCE at the sweep level nearest compression is 0.216 to 0.383 V for the CE device and 0.090 to 0.126 V for the CB device (p1db), under the stack budget's floors, which signoff/pending keeps open.
-
-signoff/pa_core.toml finds no DRC error and an LVS match for the drawn core, and the project's own script (layout/rules.py) gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line. Its planted layout fault, the trap capacitor C3b drawn with its plates swapped, fails LVS, and the planted circuit fault, bias_ref without its start-up branch, fails the startup row. HD2, the model's agreement and every logic and flow row are not measured yet, because the model and pa_ctrl are not built.
+pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core has no DRC error and matches its schematic in LVS. The four planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row at every corner (6.10 to 13.45 dB of ripple from 4.5 to 5.5 GHz), and moves the model's gain with the S21 from which the model takes it, bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, and pa_ctrl with counters that TEST low holds fails the logic bench.
 
 ## 3. Use
 
@@ -113,4 +98,4 @@ Records too long for CI run from make, in build/extra. `make p1db-long` reruns t
 
 ## 4. Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built, each with its reason. The model, pa_ctrl with its flow, the test mode, the split of the top into pa_analog and pa_driver, two of the four planted faults and the datasheet are not built yet. Four design items stay open with their figures: the stack budget's trough floors, the collector swing since the output network was centred, the coupling rule's 11 dB floor at k = 0.30, and the detector's headroom at one crossing. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
+signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. Four design items stay open with their figures: the trough VCE at the top of the P1dB sweep lies under the stack budget's floors, the peak collector voltage at 1.6 V reaches 3.66 to 4.36 V since the output network was centred, k = 0.30 gives 0.30 dB less isolation than the coupling rule's 11 dB aim, and DET at -2 dBm output is 0.107 V at one crossing. One item is the sign-off tool's, with the project's own test in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.

@@ -21,7 +21,7 @@ The signal path is shown below.
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode equations of the lumped Wilkinson: the coil's branches carry Lx + M = 3L/4, each resonated at 10 GHz by C3 so that the branch is L at 5 GHz and a trap at the second harmonic, and C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. design/combiner.py computes every value for a coupling of k = 0.30 and types out the combiner and coil netlists. The detector is a degenerated common-emitter rectifier with an RC hold under 40 ns and an emitter follower, so DET falls as the output power rises. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
+Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode design equations of the lumped Wilkinson combiner built from one delta non-inverting coupled coil with a second-harmonic trap (the 5 GHz conference paper on that combiner in 28 nm bulk CMOS, sections II and III). Each branch of the coil carries Lx + M = 3L/4 and is resonated at 10 GHz by C3, so the branch is L at 5 GHz and a trap at the second harmonic. C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. design/combiner.py computes every value for a coupling of k = 0.30 and types out the combiner and coil netlists. The detector is a degenerated common-emitter rectifier with an RC hold under 40 ns and an emitter follower, so DET falls as the output power rises. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
 
 The blocks are listed in the next table. pa_core is drawn with the kit's PCells and simulated as its extracted netlist, and the coil, Lin and Lfeed are lumped inductor models with a Q of 10 at 5 GHz outside the drawn core.
 
@@ -55,27 +55,86 @@ The pins of the IP are listed below. Logic levels are CMOS levels of VDDD.
 
 ## 3. Enable states
 
-ENA and ENB are taken in at the rising edge of CLK and drive the mirrors' enables en_a and en_b one clock later, so CLK must run for an enable change to act. A low enable stops every current of its mirror, and the cell it biases is then off. The states and their figures at tt are listed below (detector bench for the gains, sparam bench for the cell currents, commit COMMIT).
+ENA and ENB are taken in at the rising edge of CLK and drive the mirrors' enables en_a and en_b from that edge, so CLK must run for an enable change to act. A low enable stops every current of its mirror, and the cell it biases is then off. The states and their figures at tt are listed below (sparam bench for the currents and S-parameters, dcpower bench for the off-state power, commit 06f727a).
 
-| ENA | ENB | state | cell currents | transducer gain at 5 GHz |
-|---|---|---|---|---|
-| 0 | 0 | off | both off | STATE_OFF |
-| 1 | 0 | A | A on | STATE_A |
-| 0 | 1 | B | B on | STATE_B |
-| 1 | 1 | both | both on | STATE_BOTH |
+| ENA | ENB | state | cell A current | cell B current | S21 at 5 GHz | S11 at 5 GHz |
+|---|---|---|---|---|---|---|
+| 0 | 0 | off | 0.1 uA | 0.1 uA | -37.1 dB | -39.6 dB |
+| 1 | 0 | A | 14.04 mA | 0.04 mA | 17.17 dB | -20.3 dB |
+| 0 | 1 | B | 0.04 mA | 14.04 mA | 17.16 dB | -20.3 dB |
+| 1 | 1 | both | 14.07 mA | 14.07 mA | 22.99 dB | -15.0 dB |
 
-With one path on, half the power of the lone cell is lost in the isolation resistor, so the gain in state A or B is about 6 dB under that of both paths. Every enable change settles the cell currents within 2 % and DET within 3 mV in less than 240 ns at every corner (enable_settling bench, section 4).
+With both paths off the IP draws 0.69 mW from VCC at tt, most of it in bias_ref and the detector, which stay on. With one path on, half the power of the lone cell is lost in the isolation resistor, so the gain in state A or B is about 6 dB under that of both paths. Every enable change settles the cell currents within 2 % and DET within 3 mV in less than 240 ns at every corner (enable_settling bench, section 4).
 
 ## 4. Electrical characteristics
 
 The limits are those of the specification, with the project's own rows for the supply, the loops, the settling and the antiphase mode. Stretch and reported rows gate nothing. Every transistor figure comes from ngspice with the kit's models at the named corner: tt is 1.5 V and 27 C, ss_cold 1.4 V and -40 C, ss_hot 1.4 V and 85 C, and ff_cold 1.6 V and -40 C, with the passives at their worst case on the slow corners and their best case on the fast one. VDDD is 1.2, 1.08, 1.08 and 1.32 V. The peak collector voltages are taken at 1.6 V at each corner.
 
 <!-- tables.py: start -->
+The table below gives every row at the four corners from the whole sign-off run at commit 06f727a. Extracted means the drawn core as extracted, with capacitance, and bias_ref, the detector, input_match, supply_bypass and the inductor models as schematics.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | from | bench |
+|---|---|---|---|---|---|---|---|
+| S21 at 5 GHz, both paths on (dB) | at least 10 | 22.99 | 22.60 | 21.67 | 24.30 | extracted | sparam |
+| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.14 | 0.18 | 0.22 | 0.18 | extracted | sparam |
+| S21 peak frequency, both paths on (GHz) | 4.5 to 5.5 | 4.94 | 4.86 | 4.81 | 5.05 | extracted | sparam |
+| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -14.8 | -14.5 | -13.8 | -14.3 | extracted | sparam |
+| output P1dB at 5 GHz (dBm) | at least 5 | 9.24 | 9.04 | 8.18 | 9.84 | extracted | p1db |
+| isolation of the cell-side ports, 4.5 to 5.5 GHz (dB) | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | extracted | isolation |
+| least mu, 0.1 to 20 GHz, both off | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, path A | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, path B | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, both paths | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
+| detector slope, -12 to -2 dBm, path A (mV/dB) | at least 10 | 14.05 | 14.30 | 13.56 | 14.32 | extracted | detector |
+| detector slope, -12 to -2 dBm, path B (mV/dB) | at least 10 | 14.05 | 14.41 | 13.56 | 14.32 | extracted | detector |
+| detector slope, -12 to -2 dBm, both paths (mV/dB) | at least 10 | 14.22 | 14.70 | 13.62 | 14.54 | extracted | detector |
+| DET with both paths off, untrimmed (V) | reported | 0.493 | 0.488 | 0.508 | 0.484 | extracted | dcpower |
+| VCC power, both paths on, no RF (mW) | at most 60 | 45.86 |  |  |  | extracted | dcpower |
+| gain of the whole IP, -20 dBm tone (dB) | at least 10 | 22.92 | 22.52 | 21.59 | 24.23 | extracted | top |
+| test-mode readings out of order | at most 0 | 0 | 0 | 0 | 0 | extracted | testmode |
+| model gain against transistor S21 at 5 GHz (dB) | at most 0.5 | 0.032 | 0.034 | 0.036 | 0.029 | model | model |
+| HD2 at 0 dBm output (dBc), stretch | at most -30 | -60.9 | -54.3 | -51.0 | -55.8 | model | model |
+| beta-helper loop phase margin (deg) | at least 45 | 51.8 | 57.9 | 53.6 | 53.2 | extracted | bias_loop |
+| bias_ref loops, equivalent phase margin (deg) | at least 45 | 74.9 | 74.9 | 74.9 | 74.9 | extracted | ref_loops |
+| start-up settling after a 1 us supply ramp (us) | at most 2 | 0.83 | 0.96 | 0.91 | 0.80 | extracted | startup |
+| enable settling, cells 2 % and DET 3 mV (ns) | at most 240 | 155 | 182 | 188 | 125 | extracted | enable_settling |
+| antiphase swing 6.5 ns after the kick, share | at most 0.5 | 0.019 | 0.002 | 0.020 | 0.017 | extracted | antiphase |
+| on-chip VCC impedance, 4.5 to 11 GHz (ohm) | at most 2 | 1.41 | 1.30 | 1.30 | 1.54 | extracted | supply |
+| on-chip VCC impedance peak, 0.1 to 20 GHz (ohm) | at most 10 | 7.49 | 7.17 | 7.17 | 7.89 | extracted | supply |
+| CB peak collector voltage at 1.6 V, cell A (V) | reported | 4.02 | 3.86 | 3.66 | 4.36 | extracted | p1db |
+| CB peak collector voltage at 1.6 V, cell B (V) | reported | 4.02 | 3.86 | 3.66 | 4.35 | extracted | p1db |
+
+The eight fixed-seed mismatch samples at tt span the ranges below.
+
+| figure | least | largest |
+|---|---|---|
+| S21 at 5 GHz (dB) | 22.65 | 23.12 |
+| VCC power, both on (mW) | 41.4 | 47.7 |
+| DET offset (V) | 0.450 | 0.496 |
+| isolation (dB) | 11.79 | 11.86 |
+| antiphase swing share | 0.016 | 0.019 |
+| cell A less cell B current (%) | -17.2 | 14.5 |
+
+The logic rows run once, without transistor corners.
+
+| row | limit | value | from |
+|---|---|---|---|
+| failed checks of the self-checking bench | at most 0 | 0 | RTL, Icarus |
+| outputs unknown after reset | at most 0 | 0 | RTL, Icarus |
+| routing violations | at most 0 | 0 | routed netlist |
+| setup slack, slow corner (ns) | at least 0 | 14.912 | routed netlist |
+| hold slack, slow corner (ns) | at least 0 | 0.609 | routed netlist |
+| setup slack, fast corner (ns) | at least 0 | 15.399 | routed netlist |
+| hold slack, fast corner (ns) | at least 0 | 0.109 | routed netlist |
 <!-- tables.py: end -->
 
-The main curves at tt are shown below. Each plot names the bench and corner in its title and is drawn by doc/plots.py from the runs named in section 4.
+The main curves at tt are shown below. Each plot names its bench and corner in its title, and `make plots` draws them with doc/plots.py from the run folders of the whole sign-off run at commit 06f727a.
 
-PLOTS
+![S21 and S11 in the four enable states](sparam_tt.png)
+
+![Output power and gain against input power, both paths on](p1db_tt.png)
+
+![DET against output power in states A, B and both](detector_tt.png)
 
 ## 5. Test mode
 
@@ -92,14 +151,16 @@ The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET
 5. Subtract the off reading from the readings of A, B and both, and apply the limits of the table below.
 6. Lower TEST. The counters clear, and en_a and en_b follow ENA and ENB again from the next clock edge.
 
-The pass limits of each state are given below, with the readings of the testmode bench at tt (commit COMMIT). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
+The pass limits of each state are given below, with the readings of the testmode bench at tt (commit 06f727a). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
 
-| state | STEP | pass limit | DET less the off reading at tt |
-|---|---|---|---|
-| off | 0 | reference (offset, reported) | DET_OFF |
-| A | 1 | at least 25 mV under the off reading | DET_A |
-| B | 2 | at least 25 mV under the off reading | DET_B |
-| both | 3 | at least 25 mV under the lower of A and B | DET_BOTH |
+| state | STEP | pass limit | DET at tt | less the off reading |
+|---|---|---|---|---|
+| off | 0 | reference (offset, reported) | 0.4927 V | |
+| A | 1 | at least 25 mV under the off reading | 0.3822 V | -110.5 mV |
+| B | 2 | at least 25 mV under the off reading | 0.3823 V | -110.4 mV |
+| both | 3 | at least 25 mV under the lower of A and B | 0.2090 V | -283.7 mV |
+
+Over the four corners, A and B read 104.9 to 116.9 mV under the off reading and both 277.4 to 286.3 mV under it, in the same run.
 
 A path that does not amplify leaves its state at the off reading and fails its own limit, and the both state then reads as the other path alone and fails its limit as well. The testmode bench runs this procedure on the whole circuit at every corner, with pa_ctrl as its routed netlist, and counts the states that break the order (order_errors).
 
@@ -115,7 +176,7 @@ model/pa_driver.va is an OpenVAF Verilog-A model of the RF path between RFIN and
 | hd2_dbc | second harmonic at 0 dBm output |
 | z0 | port impedance |
 
-The model bench (`signoff sim signoff/pa_driver.toml model --corner tt`) runs the transistors on the extracted core at the corner, an AC sweep and a short power sweep at 5 GHz, fits the parameters, compiles the model with openvaf and simulates it. Its gain, taken from the small-signal part of its transient, agrees with the transistors' AC S21 within the figure given in section 4. `make model-curves` writes a parameter set for each corner to model/corners.inc, and records the model's sweeps of output power and frequency in doc/records/model_curves.md. The model follows the transistors within 0.06 dB of output power over the whole power sweep, and within 0.52 dB of gain from 2.5 to 7.5 GHz. Below 2 GHz and above 8 GHz it shows too much gain, and near compression its HD2 lies 17 to 21 dB under that of the transistors, so it must not be used there.
+The model bench (`signoff sim signoff/pa_driver.toml model --corner tt`) runs the transistors on the extracted core at the corner, an AC sweep and a short power sweep at 5 GHz, fits the parameters, compiles the model with openvaf and simulates it. Its gain, taken from the small-signal part of its transient, agrees with the transistors' AC S21 within the figure given in section 4. `make model-curves` writes a parameter set for each corner to model/corners.inc, and records the model's sweeps of output power and frequency in doc/records/model_curves.md. In the run of `make model-curves` at 2bd5902, the model follows the transistors within 0.06 dB of output power over the whole power sweep, and within 0.52 dB of gain from 2.5 to 7.5 GHz. Below 2 GHz and above 8 GHz it shows too much gain, and near compression its HD2 lies 17 to 21 dB under that of the transistors, so it must not be used there.
 
 To use it, compile it with `openvaf model/pa_driver.va`, load the result with `pre_osdi` in ngspice, include model/corners.inc, and place an N-device between RFIN, RFOUT and ground with the model card of the corner.
 
@@ -127,4 +188,13 @@ The core measures 499.5 by 258.7 um. Half of it is drawn with klayout.db and the
 
 ## 8. Open items
 
-OPEN
+The items below stay open, each with its figure. None of them is a row of the specification that is missed, and signoff/pending lists them with their reasons.
+
+| item | figure | state |
+|---|---|---|
+| trough VCE at the sweep level nearest compression | CE 0.197 to 0.383 V, CB 0.090 to 0.126 V | under the stack budget's floors of 0.30 V (CE) and 0.35 V (CB), which assumed a 50 ohm load line, while P1dB keeps more than 3 dB over its limit |
+| peak collector voltage at 1.6 V and the highest drive | 3.66 to 4.36 V | beyond the npn13G2 model's fitted VCE range, reported only |
+| isolation at k = 0.30 | 10.70 dB at ss_hot | 0.30 dB under the 11 dB that the coupling rule aims at, 0.70 dB over the row |
+| DET at -2 dBm output, ff transistors with wcs passives at 85 C and 1.4 V | 0.107 V | inside the 0.1 to 0.55 V range of DET, under the 0.15 V of the detector budget |
+
+The model's limits are given in section 6. The drawn core is the only layout, and bias_ref, the detector and supply_bypass are simulated as schematics.

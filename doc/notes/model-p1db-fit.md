@@ -1,6 +1,6 @@
 # Output P1dB of the model fit
 
-The first model bench fitted the saturated output and the Rapp smoothness together to six sweep levels by least squares. At tt it gave an output P1dB of 9.31 dBm against the p1db bench's 9.23 dBm (model bench at tt on the working tree on branch model, before 2bd5902, and the whole run at 5d687c5), because a Rapp curve cannot follow the transistors' knee and the fit traded the error across all levels. The bench now reads the output P1dB from its sweep by the same interpolation as the p1db bench, with 1 dB steps where the gain is 1 dB down, and fits only the smoothness with that P1dB held. The table below compares the two benches (model bench in make model-curves at 2bd5902, p1db bench in the whole run at 5d687c5).
+The first model bench fitted the saturated output and the Rapp smoothness together to six sweep levels by least squares. At tt it gave an output P1dB of 9.31 dBm against the p1db bench's 9.23 dBm (model bench at tt on the working tree that was committed as 2bd5902, before 2bd5902, and the whole run at 5d687c5), because a Rapp curve cannot follow the transistors' knee and the fit traded the error across all levels. The bench now reads the output P1dB from its sweep by the same interpolation as the p1db bench, with 1 dB steps where the gain is 1 dB down, and fits only the smoothness with that P1dB held. The table below compares the two benches (model bench in make model-curves at 2bd5902, p1db bench in the whole run at 5d687c5).
 
 | corner | model bench (dBm) | p1db bench (dBm) |
 |---|---|---|
