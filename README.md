@@ -7,7 +7,7 @@ pa_driver is a 5 GHz two-way power-combined PA driver for a radio transceiver on
 The signal path is shown below.
 
 ```
-                    ENA                          coupled coil (K model, Q 10)
+                    en_a                         coupled coil (K model, Q 10)
                      |                               +----Lx(a)----+
  RFIN --Lin--+--Cb-[unit_cell A]--out_a--C3a--+------+             |
    50 ohm    |       ^bias_mirror A           |  C2 || Riso        +--common--Cdc-- RFOUT 50 ohm
@@ -15,8 +15,9 @@ The signal path is shown below.
    (L-section)  --Cb-[unit_cell B]--out_b--C3b+------+             |   C1  Lfeed-- VCC
                      ^bias_mirror B                  +----Lx(b)----+        |
                      |                                           detector tap -> detector -> DET
-                    ENB            bias_ref (always on) biases both mirrors and the detector
+                    en_b           bias_ref (always on) biases both mirrors and the detector
 
+ ENA, ENB, TEST, CLK, RST_N --> [pa_ctrl] --> en_a, en_b (kit buffers on VDDD), STEP[1:0], SAMPLE
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
