@@ -59,7 +59,7 @@ The core measures 499.5 by 258.7 um. Half of it is drawn and mirrored about the 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit 06f727a, with an empty HOME, took 28 minutes 55 seconds on 8 cores (181 minutes of CPU). It ran 259 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml and signoff/pa_driver.toml both ended SIGNOFF PASS. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below.
+One whole run of .ci/run on a clean clone at commit 06f727a, with an empty HOME, took 28 minutes 55 seconds on 8 cores (181 minutes of CPU). It ran 259 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml and signoff/pa_driver.toml both ended SIGNOFF PASS. The same run at commit 3fddfb6, after changes to the documents alone, took 26 minutes 50 seconds (168 minutes of CPU) and ended SIGNOFF PASS for both. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
