@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import detector, p1db
-from measure.rf import MeasureError, dbm_from_peak, tone_amplitude, window_mean
+from measure.rf import MeasureError
 from measure.rf import p1db as compression
 from measure.spicedata import column, read_table, read_touchstone
 
@@ -62,31 +62,19 @@ def power_sweep(folder):
     path = folder / "sweep.dat"
     table = read_table(path)
     time = np.real(column(table, "time", path))
-    level = np.real(column(table, "v(level)", path))
-    out = np.real(column(table, "v(rfout)", path))
-    steps = p1db.plateaus(time, level)
+    steps, pin, pout = p1db.levels(time, np.real(column(table, "v(level)", path)),
+                                   np.real(column(table, "v(rfout)", path)))
     if len(steps) < 2:
         raise MeasureError(f"{path}: {len(steps)} power levels found")
-    pin = np.array([step[2] for step in steps])
-    pout = np.array([dbm_from_peak(tone_amplitude(time, out, p1db.F0, p1db.PERIODS, end=step[1]))
-                     for step in steps])
     return pin, pout
 
 
 def detector_curve(folder, state):
     """Output power and settled DET at the end of each level of one detector state."""
     path = folder / f"det_{state}.dat"
-    table = read_table(path)
-    time = np.real(column(table, "time", path))
-    level = np.real(column(table, "v(level)", path))
-    out = np.real(column(table, "v(rfout)", path))
-    det = np.real(column(table, "v(det)", path))
-    steps = detector.plateaus(time, level)
-    if len(steps) < 2:
-        raise MeasureError(f"{path}: {len(steps)} power levels found")
-    pout = np.array([dbm_from_peak(tone_amplitude(time, out, detector.F0, detector.PERIODS, end=stop))
-                     for _, stop, _ in steps])
-    volts = np.array([window_mean(time, det, stop - detector.AVERAGE, stop) for _, stop, _ in steps])
+    pout, volts = (np.array(values) for values in detector.levels(path))
+    if len(pout) < 2:
+        raise MeasureError(f"{path}: {len(pout)} power levels found")
     order = np.argsort(pout)
     return pout[order], volts[order]
 

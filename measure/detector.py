@@ -15,21 +15,27 @@ AVERAGE = 20e-9
 STATES  = ("a", "b", "both")
 
 
+def levels(path):
+    """Output power and settled DET at the end of each level of one state's record."""
+    table = read_table(path)
+    time = np.real(column(table, "time", path))
+    level = np.real(column(table, "v(level)", path))
+    out = np.real(column(table, "v(rfout)", path))
+    det = np.real(column(table, "v(det)", path))
+
+    steps = plateaus(time, level)
+    pout = [dbm_from_peak(tone_amplitude(time, out, F0, PERIODS, end=stop))
+            for _, stop, _ in steps]
+    volts = [window_mean(time, det, stop - AVERAGE, stop) for _, stop, _ in steps]
+    return pout, volts
+
+
 def measure(folder):
     for state in STATES:
         path = folder / f"det_{state}.dat"
-        table = read_table(path)
-        time = np.real(column(table, "time", path))
-        level = np.real(column(table, "v(level)", path))
-        out = np.real(column(table, "v(rfout)", path))
-        det = np.real(column(table, "v(det)", path))
-
-        steps = plateaus(time, level)
-        if len(steps) < 4:
-            raise MeasureError(f"{path.name}: {len(steps)} levels found")
-        pout = [dbm_from_peak(tone_amplitude(time, out, F0, PERIODS, end=stop))
-                for _, stop, _ in steps]
-        volts = [window_mean(time, det, stop - AVERAGE, stop) for _, stop, _ in steps]
+        pout, volts = levels(path)
+        if len(pout) < 4:
+            raise MeasureError(f"{path.name}: {len(pout)} levels found")
 
         grid, values, slopes = detector_steps(pout, volts)
         for low, slope in zip(grid[:-1], slopes):

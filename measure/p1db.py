@@ -36,6 +36,15 @@ def window(time, values, stop):
     return values[inside]
 
 
+def levels(time, level, out):
+    """Plateaus of the sweep, with the available and the output power at the end of each."""
+    steps = plateaus(time, level)
+    pin = np.array([step[2] for step in steps])
+    pout = np.array([dbm_from_peak(tone_amplitude(time, out, F0, PERIODS, end=step[1]))
+                     for step in steps])
+    return steps, pin, pout
+
+
 def measure(folder):
     path = folder / "sweep.dat"
     table = read_table(path)
@@ -47,12 +56,9 @@ def measure(folder):
     ce_collector = np.real(column(table, CE_COLLECTOR, path))
     ce_emitter = np.real(column(table, CE_EMITTER, path))
 
-    steps = plateaus(time, level)
+    steps, pin, pout = levels(time, level, out)
     if len(steps) < 6:
         raise MeasureError(f"{path.name}: {len(steps)} power levels found, six or more expected")
-    pin = np.array([step[2] for step in steps])
-    pout = np.array([dbm_from_peak(tone_amplitude(time, out, F0, PERIODS, end=step[1]))
-                     for step in steps])
     output_p1db, gain_ss = p1db(pin, pout)
     figure("p1db_dbm", output_p1db)
     figure("gain_ss_db", gain_ss)
