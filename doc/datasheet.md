@@ -145,7 +145,7 @@ With TEST high, pa_ctrl steps the paths through off, A, B and both, and repeats.
 The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET falls as the output power rises, so a working path reads under the off state, and both paths together read under either path alone. The detector has no trim, and its off-state reading (its offset) is subtracted from every other reading.
 
 1. Apply VCC and VDDD, hold RST_N low, then release it with CLK running at 50 MHz. ENA and ENB may take any level, because the test mode overrides them.
-2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -26 dBm available at tt, and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
+2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -26 dBm available at tt, where S21 is 22.99 dB (sparam bench, commit 06f727a), and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
 3. Raise TEST. After the two-register synchroniser, pa_ctrl enters the off state with STEP at 0, and steps through A, B and both, 320 ns each.
 4. Read DET while SAMPLE is high in each state, and note the state from STEP. SAMPLE comes 300 ns after each enable change, and every enable change settles within 240 ns at every corner.
 5. Subtract the off reading from the readings of A, B and both, and apply the limits of the table below.
@@ -182,7 +182,7 @@ To use it, compile it with `openvaf model/pa_driver.va`, load the result with `p
 
 ## 7. Layout
 
-The core measures 499.5 by 258.7 um. Half of it is drawn with klayout.db and the kit's PCells and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own common-emitter pair, so the two share temperature. It has no DRC error and matches its schematic in LVS. The project's own rule script gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line.
+The core measures 499.5 by 258.7 um, as `make layout` draws it at commit 3fddfb6. Half of it is drawn with klayout.db and the kit's PCells and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own common-emitter pair, so the two share temperature. In the whole sign-off run at commit 3fddfb6 (signoff/pa_core.toml), it has no DRC error and matches its schematic in LVS, and the project's own rule script (rules bench) gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line.
 
 ![pa_core layout](pa_core_layout.png)
 
