@@ -325,7 +325,7 @@ def path_transforms(cell, pins, y0):
 
 PROBE_LABELS = {
     # path probe    label in the top cell, A and B
-    "mid":         ("xcella_mid", None),
+    "mid":         ("xcella_mid", "xcellb_mid"),
     "emit1":       ("xcella_emit1", None),
     "base1":       ("xcella_base1", "xcellb_base1"),
     "base":        ("xmirra_base", None),
