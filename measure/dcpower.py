@@ -10,6 +10,7 @@ from .rf import window_mean
 
 ON_PHASE  = (250e-9, 300e-9)
 OFF_PHASE = (550e-9, 600e-9)
+WINDOW    = (11.5e-3, 16.5e-3)
 
 
 def imbalance(current_a, current_b):
@@ -18,6 +19,12 @@ def imbalance(current_a, current_b):
     if mean <= 0:
         raise MeasureError("cell currents of zero or less have no imbalance")
     return 100 * (current_a - current_b) / mean
+
+
+def cells_in_window(*currents, window=WINDOW):
+    """Number of enabled cells whose current lies inside the window."""
+    low, high = window
+    return sum(1 for current in currents if low <= current <= high)
 
 
 def measure(folder):
@@ -31,11 +38,13 @@ def measure(folder):
     ic_b = np.real(column(table, "ic_b", path))
     det = np.real(column(table, "v(det)", path))
 
+    on_a = window_mean(time, ic_a, *ON_PHASE)
+    on_b = window_mean(time, ic_b, *ON_PHASE)
     figure("pdc_mw", window_mean(time, power, *ON_PHASE) * 1e3)
-    figure("ic_a_ma", window_mean(time, ic_a, *ON_PHASE) * 1e3)
-    figure("ic_b_ma", window_mean(time, ic_b, *ON_PHASE) * 1e3)
-    figure("ic_imbalance_pct", imbalance(window_mean(time, ic_a, *ON_PHASE),
-                                         window_mean(time, ic_b, *ON_PHASE)), 3)
+    figure("ic_a_ma", on_a * 1e3)
+    figure("ic_b_ma", on_b * 1e3)
+    figure("cells_in_window", cells_in_window(on_a, on_b), 0)
+    figure("ic_imbalance_pct", imbalance(on_a, on_b), 3)
     figure("poff_mw", window_mean(time, power, *OFF_PHASE) * 1e3)
     figure("ic_a_off_ua", window_mean(time, ic_a, *OFF_PHASE) * 1e6, 3)
     figure("ic_b_off_ua", window_mean(time, ic_b, *OFF_PHASE) * 1e6, 3)

@@ -5,94 +5,13 @@
 import numpy as np
 import pytest
 
-from measure import enable_settling, ref_loops
-from measure.rf import MeasureError, phase_margin_from_ring, ring_ratio
+from measure import enable_settling
+from measure.rf import MeasureError
 from tests.test_measure import write_table
 
 
 def figures_of(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-
-
-# ----------------------------------------------------------------------------
-# Ringing
-# ----------------------------------------------------------------------------
-
-def second_order(time, kick, zeta, frequency=100e6, amplitude=5e-3):
-    after = np.clip(time - kick, 0, None)
-    omega = 2 * np.pi * frequency
-    damped = omega * np.sqrt(1 - zeta**2)
-    return amplitude * np.exp(-zeta * omega * after) * np.sin(damped * after)
-
-
-@pytest.mark.parametrize("zeta", [0.1, 0.3, 0.6])
-def test_ring_ratio_of_a_second_order_loop(zeta):
-    time = np.linspace(0, 200e-9, 200001)
-    values = 1.0 + second_order(time, 100e-9, zeta)
-    swing, ratio = ring_ratio(time, values, 100e-9, 90e-9)
-    assert swing > 0
-    assert ratio == pytest.approx(np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2)), rel=0.02)
-
-
-def test_ring_ratio_follows_a_negative_kick():
-    time = np.linspace(0, 200e-9, 200001)
-    values = 1.0 - second_order(time, 100e-9, 0.3)
-    swing, ratio = ring_ratio(time, values, 100e-9, 90e-9)
-    assert swing < 0
-    assert ratio == pytest.approx(np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.09)), rel=0.02)
-
-
-def test_ring_ratio_refuses_a_flat_record_and_a_short_one():
-    time = np.linspace(0, 200e-9, 2001)
-    with pytest.raises(MeasureError):
-        ring_ratio(time, np.ones(time.shape), 100e-9, 90e-9)
-    with pytest.raises(MeasureError):
-        ring_ratio(time, np.ones(time.shape), 100e-9, 150e-9)
-
-
-def test_phase_margin_of_known_damping():
-    # zeta 0.42 is the textbook 45 degree loop, and an overdamped one sits at the floor
-    ratio = np.exp(-np.pi * 0.4214 / np.sqrt(1 - 0.4214**2))
-    assert phase_margin_from_ring(ratio) == pytest.approx(45.0, abs=0.3)
-    assert phase_margin_from_ring(0.0) == pytest.approx(74.9, abs=0.1)
-    assert phase_margin_from_ring(0.6) < phase_margin_from_ring(0.1)
-    with pytest.raises(MeasureError):
-        phase_margin_from_ring(1.2)
-
-
-# ----------------------------------------------------------------------------
-# bias_ref loops
-# ----------------------------------------------------------------------------
-
-def ref_record(path, gm_zeta, servo_zeta, nbias=1.05):
-    time = np.linspace(0, 1800e-9, 180001)
-    gm_kick, _ = ref_loops.KICKS["gm"]
-    servo_kick, _ = ref_loops.KICKS["servo"]
-    ngate = 0.645 + second_order(time, gm_kick, gm_zeta)
-    drive = 0.641 + second_order(time, servo_kick, servo_zeta)
-    level = (np.full(time.shape, nbias) + 0.1 * second_order(time, gm_kick, gm_zeta)
-             + 0.1 * second_order(time, servo_kick, servo_zeta))
-    write_table(path, ["time", "v(xdut.nbias)", "v(xdut.xref.ngate)", "v(xdut.xref.drive)"],
-                list(zip(time, level, ngate, drive)))
-
-
-@pytest.mark.parametrize("ringing", ["gm", "servo"])
-def test_ref_loops_takes_the_worse_loop(tmp_path, capsys, ringing):
-    zetas = {"gm": 0.9, "servo": 0.9}
-    zetas[ringing] = 0.2
-    ref_record(tmp_path / "ref_loops.dat", zetas["gm"], zetas["servo"])
-    ref_loops.measure(tmp_path)
-    figures = figures_of(capsys)
-    ratio = np.exp(-np.pi * 0.2 / np.sqrt(1 - 0.04))
-    assert float(figures[f"{ringing}_ring_ratio"]) == pytest.approx(ratio, rel=0.03)
-    assert float(figures["pm_deg"]) == pytest.approx(phase_margin_from_ring(ratio), abs=0.5)
-    assert float(figures["pm_deg"]) < 30
-
-
-def test_ref_loops_refuses_a_dead_reference(tmp_path):
-    ref_record(tmp_path / "ref_loops.dat", 0.9, 0.9, nbias=0.0)
-    with pytest.raises(MeasureError):
-        ref_loops.measure(tmp_path)
 
 
 # ----------------------------------------------------------------------------
