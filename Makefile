@@ -8,7 +8,7 @@ BENCH   ?= top
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all design test pytest signoff sim pending clean p1db-long crossings flow cosim model-curves plots
+.PHONY: all design test pytest signoff sim pending clean p1db-long crossings rugged-slow flow cosim model-curves plots
 
 all: design signoff
 
@@ -66,6 +66,10 @@ p1db-long: layout
 
 crossings: layout
 	$(PYTHON) design/extra_runs.py crossings --jobs $(JOBS)
+
+# rugged bench at ss_cold and ss_hot, 1.6 V, into doc/records/rugged_slow.md
+rugged-slow: layout
+	$(PYTHON) design/extra_runs.py rugged-slow --jobs 2
 
 # model bench and model sweeps at every corner, two runs side by side
 model-curves: layout

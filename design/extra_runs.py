@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# extra_runs.py   long-dwell P1dB and corner crossings outside CI
+# extra_runs.py   long sweeps and corner crossings outside CI
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -31,14 +32,19 @@ CROSSINGS = {
     "ff_wcs_hot":   dict(process="ff", vdd=1.4, temp=85,  res="wcs", cap="wcs", hbt="bcs", vddd=1.08),
 }
 
-# shortest bench of each block
+# every short bench, with the blocks that it covers
 BLOCK_BENCHES = (
-    ("unit_cell, combiner",  "sparam"),
-    ("bias_mirror",          "bias_loop"),
-    ("bias_ref",             "startup"),
-    ("detector",             "detector"),
-    ("vcas_divider",         "p1db"),
-    ("supply_bypass",        "supply"),
+    ("unit_cell, combiner",         "sparam"),
+    ("combiner",                    "isolation"),
+    ("unit_cell, combiner",         "antiphase"),
+    ("bias_mirror",                 "bias_loop"),
+    ("bias_mirror, bias_ref",       "dcpower"),
+    ("bias_mirror, detector",       "enable_settling"),
+    ("bias_ref",                    "startup"),
+    ("bias_ref",                    "ref_loops"),
+    ("detector",                    "detector"),
+    ("vcas_divider",                "p1db"),
+    ("supply_bypass",               "supply"),
 )
 
 # ----------------------------------------------------------------------------
@@ -77,24 +83,45 @@ def scratch(name, text):
     return folder, config
 
 
-def simulate(config, bench, corner, log):
-    # a run folder of its own, so that runs of one bench may go side by side
-    out = config.parent / "runs" / f"{bench}_{corner}"
-    result = subprocess.run(
-        ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-         "--samples", "0", "--out", str(out.relative_to(ROOT))],
-        cwd=ROOT, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)=(-?[\d.]+(?:e[-+]?\d+)?)\s*$")
+
+
+def figure_pairs(text):
+    """name=number pairs of a figure line; other text is left out."""
     figures = {}
-    for line in result.stdout.splitlines():
-        found = re.match(rf"^{bench} {corner}: (.*)$", line)
+    for pair in text.split(", "):
+        found = FIGURE.match(pair)
         if found:
-            for pair in found.group(1).split(", "):
-                key, _, value = pair.partition("=")
-                figures[key.strip()] = value.strip()
-    verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-    failed = result.returncode != 0 or not figures
-    return figures, verdicts, failed
+            figures[found.group(1)] = found.group(2)
+    return figures
+
+
+def simulate(config, bench, corner, log, at=None):
+    # a run folder of its own, so that runs of one bench may go side by side
+    suffix = f"_{at.replace('=', '_')}" if at else ""
+    out = config.parent / "runs" / f"{bench}_{corner}{suffix}"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+               "--samples", "0", "--out", str(out.relative_to(ROOT))]
+    if at:
+        command += ["--at", at]
+    with log.open("w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        text = process.stdout.read()
+        stream.write(text)
+    # wait4 counts the ngspice runs that signoff waits for
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+
+    figures = {}
+    for line in text.splitlines():
+        found = re.match(rf"^{bench} {corner}(?: [^:]*)?: (.*)$", line)
+        if found:
+            figures.update(figure_pairs(found.group(1)))
+    verdicts = [line for line in text.splitlines() if line.startswith("row ")]
+    failed = process.returncode != 0 or not figures
+    return figures, verdicts, failed, cpu_minutes
 
 
 def p1db_long(corner):
@@ -114,7 +141,7 @@ def p1db_long(corner):
         raise SystemExit("the p1db bench holds no minutes setting to lengthen")
     config.write_text(text)
 
-    figures, verdicts, failed = simulate(config, "p1db", corner, folder / f"p1db_{corner}.log")
+    figures, verdicts, failed, _ = simulate(config, "p1db", corner, folder / f"p1db_{corner}.log")
     print(f"p1db {corner}, {LONG_DWELL} a level")
     for key, value in figures.items():
         print(f"  {key:<16} {value}")
@@ -139,7 +166,7 @@ def crossings(names, benches, jobs=1):
 
     status = 0
     report = ["| block | bench | crossing | figures | rows |", "|---|---|---|---|---|"]
-    for (block, bench, name), (figures, verdicts, failed) in zip(runs, results):
+    for (block, bench, name), (figures, verdicts, failed, _) in zip(runs, results):
         status |= failed
         missed = [line for line in verdicts if " met " not in line and "measured" not in line]
         shown = ", ".join(f"{key}={value}" for key, value in figures.items()
@@ -148,6 +175,93 @@ def crossings(names, benches, jobs=1):
         report.append(f"| {block} | {bench} | {name} | {shown} | {rows} |")
         print(report[-1], flush=True)
     (config.parent / "results.md").write_text("\n".join(report) + "\n")
+    return status
+
+
+# ----------------------------------------------------------------------------
+# Rugged drive at the slow corners
+# ----------------------------------------------------------------------------
+
+RUGGED_CORNERS = ("ss_cold", "ss_hot")
+RUGGED_AT      = "vdd=1.6"
+RUGGED_RECORD  = ROOT / "doc" / "records" / "rugged_slow.md"
+STOP_LINE      = re.compile(r"Timestep too small.*|The temperature limiting function received NaN.*")
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with local changes" if dirty else "")
+
+
+def rugged_reduction(folder):
+    """Figures of the loads that ran whole, and the reason for any that did not.
+
+    signoff voids a run whose ngspice stopped and then prints no figure, so
+    the measurement is read again on the records that the run left.
+    """
+    runs = list(folder.glob("spec/rugged/*"))
+    if len(runs) != 1:
+        return {}, [f"{len(runs)} run folders under {folder}/spec/rugged"]
+    environment = dict(os.environ, SIGNOFF_DIR=str(runs[0]))
+    result = subprocess.run([sys.executable, "-m", "measure.rugged"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = value.strip()
+    faults = [line for line in result.stderr.splitlines() if line.strip()]
+    log = runs[0] / "run.log"
+    if log.is_file():
+        faults += sorted(set(STOP_LINE.findall(log.read_text(errors="replace"))))
+    return figures, faults
+
+
+def rugged_slow(corners, jobs=2):
+    folder, config = scratch("rugged_slow", CONFIG.read_text())
+    revision = commit()
+
+    def run(corner):
+        log = folder / f"rugged_{corner}.log"
+        figures, verdicts, failed, cpu = simulate(config, "rugged", corner, log, at=RUGGED_AT)
+        out = folder / "runs" / f"rugged_{corner}_{RUGGED_AT.replace('=', '_')}"
+        reread, faults = rugged_reduction(out)
+        return figures or reread, verdicts, failed or bool(faults), cpu, faults
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, corners))
+
+    names = []
+    for figures, *_ in results:
+        names += [name for name in figures if name not in names]
+    lines = [
+        "# Rugged drive at the slow corners",
+        "",
+        f"The rugged bench ran at {', '.join(corners)} with VCC at 1.6 V (`make rugged-slow`, "
+        f"commit {revision}, on the extracted core). A load whose transient stopped has no "
+        "figure, and its stop is listed below the table.",
+        "",
+        "The figures of each run are given in the next table.",
+        "",
+        "| figure | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
+    ]
+    for name in names:
+        lines.append(f"| {name} | " + " | ".join(figures.get(name, "") for figures, *_ in results) + " |")
+    lines.append("| CPU minutes | " + " | ".join(f"{cpu:.1f}" for _, _, _, cpu, _ in results) + " |")
+    lines += ["", "## Failures", ""]
+    status = 0
+    for corner, (_, verdicts, failed, _, faults) in zip(corners, results):
+        status |= failed
+        missed = [line for line in verdicts if " met " not in line and "measured" not in line]
+        if not failed and not missed:
+            lines.append(f"- {corner}: none.")
+        for line in faults + missed:
+            lines.append(f"- {corner}: {line}")
+    RUGGED_RECORD.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return status
 
 
@@ -160,10 +274,15 @@ def main(argv=None):
     cross_parser.add_argument("--only", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
     cross_parser.add_argument("--bench", nargs="*", default=[])
     cross_parser.add_argument("--jobs", type=int, default=1, help="runs side by side")
+    rugged_parser = sub.add_parser("rugged-slow", help="rugged bench at the slow corners, 1.6 V")
+    rugged_parser.add_argument("--corner", nargs="*", default=list(RUGGED_CORNERS))
+    rugged_parser.add_argument("--jobs", type=int, default=2, help="runs side by side")
     args = parser.parse_args(argv)
 
     if args.command == "p1db-long":
         return p1db_long(args.corner)
+    if args.command == "rugged-slow":
+        return rugged_slow(args.corner, args.jobs)
     return crossings(args.only, args.bench, args.jobs)
 
 

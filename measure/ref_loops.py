@@ -193,7 +193,7 @@ def reduce(folder):
         freq, gain = read_loop(folder, loop)
         dc_db, dc_phase, crossover, margin = loop_figures(freq, gain)
         figure(f"{loop}_dc_gain_db", dc_db, 2)
-        figure(f"{loop}_dc_phase_deg", dc_phase + 0.0, 1)
+        figure(f"{loop}_dc_phase_deg", round(dc_phase, 1) + 0.0, 1)
         figure(f"{loop}_peak_gain_db", float(20 * np.log10(np.abs(gain).max())), 2)
         if crossover is not None:
             figure(f"{loop}_crossover_mhz", crossover / 1e6, 2)

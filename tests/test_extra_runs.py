@@ -37,3 +37,33 @@ def test_p1db_deck_has_one_dwell_line():
     assert len(extra_runs.DWELL_LINE.findall(deck)) == 1
     longer = extra_runs.DWELL_LINE.sub(".param dwell = 100n", deck)
     assert ".param dwell = 100n" in longer and ".param dwell = 30n" not in longer
+
+
+def test_crossings_run_every_short_bench():
+    config = tomllib.loads((ROOT / "signoff" / "pa_driver.toml").read_text())
+    benches = {bench["name"] for bench in config["bench"]}
+    listed = [bench for _, bench in extra_runs.BLOCK_BENCHES]
+    assert len(listed) == len(set(listed))
+    assert set(listed) <= benches
+    assert {"isolation", "ref_loops", "antiphase", "enable_settling", "dcpower"} <= set(listed)
+    covered = {block.strip() for blocks, _ in extra_runs.BLOCK_BENCHES for block in blocks.split(",")}
+    assert covered == {"unit_cell", "combiner", "bias_mirror", "bias_ref", "detector",
+                       "vcas_divider", "supply_bypass"}
+
+
+def test_figure_pairs_keep_only_numbers():
+    line = "ngspice: TRAN:  Timestep too small; time = 1.4e-07, pm_deg=82.6, gain_db=-7.2, n=2, x=nan"
+    assert extra_runs.figure_pairs(line) == {"pm_deg": "82.6", "gain_db": "-7.2", "n": "2"}
+
+
+def test_rugged_slow_target_runs_the_slow_corners_at_1v6():
+    makefile = (ROOT / "Makefile").read_text()
+    assert "design/extra_runs.py rugged-slow" in makefile
+    assert extra_runs.RUGGED_CORNERS == ("ss_cold", "ss_hot")
+    assert extra_runs.RUGGED_AT == "vdd=1.6"
+    assert extra_runs.RUGGED_RECORD.parent == ROOT / "doc" / "records"
+
+
+def test_rugged_reduction_reports_a_missing_run(tmp_path):
+    figures, faults = extra_runs.rugged_reduction(tmp_path)
+    assert figures == {} and faults
