@@ -95,7 +95,7 @@ The tools below must be on the machine. `signoff` is the project's sign-off comm
 
 The test command is `make test`. It runs the Python tests, draws the core (`make layout`, which writes build/gds/pa_core.gds), takes pa_ctrl through the flow and compiles its routed netlist for d_cosim (`make flow` and `make cosim`, in build/flow and build/cosim), then runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
 
-Records too long for CI run from make, in build/extra. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/notes/crossings.md), and `make model-curves` fits the model at every corner, sweeps it in output power and frequency, and writes model/corners.inc and doc/records/model_curves.md. `make plots` draws the datasheet's curves from a sign-off run.
+Records too long for CI run from make, in build/extra. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), `make crossings` runs every short bench at the crossings of the specification's ranges (doc/notes/crossings.md), `make rugged-slow` runs the rugged bench at ss_cold and ss_hot with VCC at 1.6 V and writes doc/records/rugged_slow.md, and `make model-curves` fits the model at every corner, sweeps it in output power and frequency, and writes model/corners.inc and doc/records/model_curves.md. `make plots` draws the datasheet's curves from a sign-off run.
 
 ## 4. Open items
 
