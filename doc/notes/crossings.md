@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). Where each run was made is given with its table. From commit fe10edf the crossings run every short bench, isolation, antiphase, dcpower, enable_settling and ref_loops included, each listed with the blocks that it covers; the tables below predate that.
+Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). Where each run was made is given with its table. From commit fe10edf the crossings run every short bench, isolation, antiphase, dcpower, enable_settling and ref_loops included, each listed with the blocks that it covers. The tables below predate that change.
 
 ## 1. Corners
 
