@@ -239,7 +239,7 @@ def rugged_slow(corners, jobs=2):
     lines = [
         "# Rugged drive at the slow corners",
         "",
-        f"The rugged bench ran at {', '.join(corners)} with VCC at 1.6 V (`make rugged-slow`, "
+        f"The rugged bench ran at {' and '.join(corners)} with VCC at 1.6 V (`make rugged-slow`, "
         f"commit {revision}, on the extracted core). A load whose transient stopped has no "
         "figure, and its stop is listed below the table.",
         "",
@@ -255,7 +255,7 @@ def rugged_slow(corners, jobs=2):
     status = 0
     for corner, (_, verdicts, failed, _, faults) in zip(corners, results):
         status |= failed
-        missed = [line for line in verdicts if " met " not in line and "measured" not in line]
+        missed = [line for line in verdicts if not re.match(r"^row \S+, met\b", line)]
         if not failed and not missed:
             lines.append(f"- {corner}: none.")
         for line in faults + missed:
