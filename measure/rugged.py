@@ -44,9 +44,12 @@ def record(folder, number, ramp, stop):
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path.name}: the record ends at {time[-1] * 1e9:.3f} ns "
                            f"of {stop * 1e9:g} ns, at {level[-1]:.2f} dBm")
-    found = [step[2] for step in plateaus(time, level)]
+    steps = plateaus(time, level)
+    found = [step[2] for step in steps]
     if len(found) != len(ramp) or np.any(np.abs(np.subtract(found, ramp)) > LEVEL_TOL):
         raise MeasureError(f"{path.name}: levels {found} found, {list(ramp)} expected")
+    if steps[-1][1] - steps[-1][0] < TOP_DWELL - 0.2e-9:
+        raise MeasureError(f"{path.name}: the top level is held {(steps[-1][1] - steps[-1][0]) * 1e9:.2f} ns")
 
     columns = {"time": time, "level": level, "rfout": np.real(column(table, "v(rfout)", path))}
     for _, name in STRESS:

@@ -43,11 +43,11 @@ def level_wave(time, ramp, dwells):
     return level
 
 
-def write_load(folder, number, peaks, stop_at=None, mark=None, ramp=None):
+def write_load(folder, number, peaks, stop_at=None, mark=None, ramp=None, dwells=None):
     """One load's record with its peaks: (whole, settled) for each stress column."""
     _, name, deck_ramp, stop = rugged.LOADS[number]
     ramp = deck_ramp if ramp is None else ramp
-    dwells = DWELLS["z50" if number == 0 else "p0"]
+    dwells = dwells or DWELLS["z50" if number == 0 else "p0"]
     time = np.arange(0, (stop_at or stop) + STEP / 2, STEP)
     level = level_wave(time, ramp, dwells[-len(ramp):] if len(ramp) <= len(dwells) else dwells)
     out = peak_from_dbm(level + gain_db(level)) * np.sin(2 * np.pi * 5e9 * time)
@@ -160,6 +160,13 @@ def test_wrong_ramp_fails(tmp_path):
     write_all(tmp_path)
     write_load(tmp_path, 1, plain_peaks(), ramp=(-15, -9, -5))
     with pytest.raises(MeasureError, match="levels"):
+        rugged.measure(tmp_path)
+
+
+def test_short_top_level_fails(tmp_path):
+    write_all(tmp_path)
+    write_load(tmp_path, 3, plain_peaks(), dwells=(10e-9, 25e-9, 15e-9))
+    with pytest.raises(MeasureError, match="top level"):
         rugged.measure(tmp_path)
 
 
