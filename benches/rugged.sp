@@ -92,12 +92,15 @@ while load < 5
   reset
   save v(level) v(rfout) v(mark) v(xdut.out_a) v(xdut.out_b)
   + v(xdut.xcore.xcella_mid) v(xdut.xcore.xcellb_mid) v(xdut.xdet.e1) v(xdut.xdet.base)
+  + l.xdut.xind.xcoil.la#branch l.xdut.xind.xcoil.lb#branch
   tran 5p $&stop 0 5p
   let vce_a  = v(xdut.out_a) - v(xdut.xcore.xcella_mid)
   let vce_b  = v(xdut.out_b) - v(xdut.xcore.xcellb_mid)
   let veb    = v(xdut.xdet.e1) - v(xdut.xdet.base)
+  let ic_a   = -l.xdut.xind.xcoil.la#branch
+  let ic_b   = -l.xdut.xind.xcoil.lb#branch
   set record = rugged_load$&load
-  wrdata {$record}.dat v(level) v(rfout) vce_a vce_b veb v(mark)
+  wrdata {$record}.dat v(level) v(rfout) vce_a vce_b veb ic_a ic_b v(mark)
   setplot const
   destroy all
   let load = load + 1

@@ -7,10 +7,10 @@ import numpy as np
 from .report import figure, main
 from .spicedata import column, read_table, MeasureError
 from .rf import window_mean
+from .sparam import CELL_WINDOW
 
 ON_PHASE  = (250e-9, 300e-9)
 OFF_PHASE = (550e-9, 600e-9)
-WINDOW    = (11.5e-3, 16.5e-3)
 
 
 def imbalance(current_a, current_b):
@@ -21,7 +21,7 @@ def imbalance(current_a, current_b):
     return 100 * (current_a - current_b) / mean
 
 
-def cells_in_window(*currents, window=WINDOW):
+def cells_in_window(*currents, window=CELL_WINDOW):
     """Number of enabled cells whose current lies inside the window."""
     low, high = window
     return sum(1 for current in currents if low <= current <= high)

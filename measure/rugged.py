@@ -7,6 +7,7 @@ import numpy as np
 from .p1db import levels, plateaus
 from .report import figure, main
 from .rf import MeasureError, p1db
+from .sparam import CELL_WINDOW
 from .spicedata import column, read_table
 
 RUGGED_DBM = -3.0
@@ -44,6 +45,13 @@ def record(folder, number, ramp, stop):
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path.name}: the record ends at {time[-1] * 1e9:.3f} ns "
                            f"of {stop * 1e9:g} ns, at {level[-1]:.2f} dBm")
+    # the first point is the operating point, before the tone has moved
+    for cell in ("a", "b"):
+        current = float(np.real(column(table, f"ic_{cell}", path))[0])
+        if not CELL_WINDOW[0] <= current <= CELL_WINDOW[1]:
+            raise MeasureError(f"{path.name}: cell {cell} biased at {current * 1e3:.3f} mA, "
+                               f"outside {CELL_WINDOW[0] * 1e3:g} to {CELL_WINDOW[1] * 1e3:g} mA")
+
     steps = plateaus(time, level)
     found = [step[2] for step in steps]
     if len(found) != len(ramp) or np.any(np.abs(np.subtract(found, ramp)) > LEVEL_TOL):

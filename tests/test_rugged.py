@@ -15,7 +15,7 @@ from tests.test_measure import write_table
 ROOT  = Path(__file__).resolve().parents[1]
 STEP  = 5e-12
 EDGE  = 0.1e-9
-HEAD  = ["time", "v(level)", "v(rfout)", "vce_a", "vce_b", "veb", "v(mark)"]
+HEAD  = ["time", "v(level)", "v(rfout)", "vce_a", "vce_b", "veb", "ic_a", "ic_b", "v(mark)"]
 
 # dwell of each level, as the deck holds them
 DWELLS = {
@@ -43,7 +43,8 @@ def level_wave(time, ramp, dwells):
     return level
 
 
-def write_load(folder, number, peaks, stop_at=None, mark=None, ramp=None, dwells=None):
+def write_load(folder, number, peaks, stop_at=None, mark=None, ramp=None, dwells=None,
+               bias=(14.1e-3, 13.9e-3)):
     """One load's record with its peaks: (whole, settled) for each stress column."""
     _, name, deck_ramp, stop = rugged.LOADS[number]
     ramp = deck_ramp if ramp is None else ramp
@@ -63,6 +64,9 @@ def write_load(folder, number, peaks, stop_at=None, mark=None, ramp=None, dwells
         if late < time.size:
             values[late] = settled
         columns.append(values)
+    # bias at the operating point, then the mean current rising under drive
+    for current in bias:
+        columns.append(np.where(time > 0, 1.2 * current, current))
     columns.append(np.full(time.shape, float(number if mark is None else mark)))
     write_table(folder / f"rugged_load{number}.dat", HEAD, np.column_stack(columns))
 
@@ -167,6 +171,14 @@ def test_short_top_level_fails(tmp_path):
     write_all(tmp_path)
     write_load(tmp_path, 3, plain_peaks(), dwells=(10e-9, 25e-9, 15e-9))
     with pytest.raises(MeasureError, match="top level"):
+        rugged.measure(tmp_path)
+
+
+@pytest.mark.parametrize("bias", [(0.0, 14e-3), (14e-3, 0.0), (14e-3, 18e-3), (10e-3, 14e-3)])
+def test_cells_outside_their_window_fail(tmp_path, bias):
+    write_all(tmp_path)
+    write_load(tmp_path, 2, plain_peaks(), bias=bias)
+    with pytest.raises(MeasureError, match="biased at"):
         rugged.measure(tmp_path)
 
 
