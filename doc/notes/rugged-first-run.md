@@ -1,6 +1,6 @@
 # Rugged bench on the signed-off circuit
 
-The rugged bench (benches/rugged.sp at commit d77894a, circuit as at 0ef04ab) was run at tt and ff_cold with VCC at 1.6 V, and `make rugged-slow` ran it at ss_cold and ss_hot (doc/records/rugged_slow.md). No corner completes all five loads. Every load that completes misses the reverse VEB row, and the 0 degree load misses the VCE rows at every corner (3.55 to 4.20 V). The transient stops with "timestep too small" after a NaN in the self-heating of the detector's rectifier xq1, as the review of the signed-off circuit found, and also in the cells' own npn13G2 devices (X129, a CE device of cell B, at tt and ss_hot, and X132, a CB device of cell B, at ss_cold). A scratch copy of the tt run with the detector's tap cut to about a fifth still stopped at 90 and 270 degrees in X129, so the cells' load line must come down as well as the tap's share. The bench is right to fail here: the combiner and detector changes that lower the load line and divide the tap are the fix.
+The rugged bench (benches/rugged.sp at commit d77894a, circuit as at 0ef04ab) was run at tt and ff_cold with VCC at 1.6 V, and again with the same figures at 84785e8, where it also checks the cell bias (14.38 mA at tt, 14.28 mA at ff_cold), and `make rugged-slow` ran it at ss_cold and ss_hot (doc/records/rugged_slow.md). No corner completes all five loads. Every load that completes misses the reverse VEB row, and the 0 degree load misses the VCE rows at every corner (3.55 to 4.20 V). The transient stops with "timestep too small" after a NaN in the self-heating of the detector's rectifier xq1, as the review of the signed-off circuit found, and also in the cells' own npn13G2 devices (X129, a CE device of cell B, at tt and ss_hot, and X132, a CB device of cell B, at ss_cold). A scratch copy of the tt run with the detector's tap cut to about a fifth still stopped at 90 and 270 degrees in X129, so the cells' load line must come down as well as the tap's share. The bench is right to fail here: the combiner and detector changes that lower the load line and divide the tap are the fix.
 
 The whole-record peaks of the loads that ran to the end are given below, with the load and the time of each stop.
 
