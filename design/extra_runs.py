@@ -83,6 +83,8 @@ def scratch(name, text):
     return folder, config
 
 
+# a row met, or a reported row measured; "not measured" is a failure
+HELD   = re.compile(r"^row \S+, (met|measured)\b")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)=(-?[\d.]+(?:e[-+]?\d+)?)\s*$")
 
 
@@ -168,7 +170,7 @@ def crossings(names, benches, jobs=1):
     report = ["| block | bench | crossing | figures | rows |", "|---|---|---|---|---|"]
     for (block, bench, name), (figures, verdicts, failed, _) in zip(runs, results):
         status |= failed
-        missed = [line for line in verdicts if " met " not in line and "measured" not in line]
+        missed = [line for line in verdicts if not HELD.match(line)]
         shown = ", ".join(f"{key}={value}" for key, value in figures.items()
                           if not key.startswith("step_"))
         rows = "failed to run" if failed else ("; ".join(missed) if missed else "all met")
@@ -255,7 +257,7 @@ def rugged_slow(corners, jobs=2):
     status = 0
     for corner, (_, verdicts, failed, _, faults) in zip(corners, results):
         status |= failed
-        missed = [line for line in verdicts if not re.match(r"^row \S+, met\b", line)]
+        missed = [line for line in verdicts if not HELD.match(line)]
         if not failed and not missed:
             lines.append(f"- {corner}: none.")
         for line in faults + missed:

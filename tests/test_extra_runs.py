@@ -67,3 +67,10 @@ def test_rugged_slow_target_runs_the_slow_corners_at_1v6():
 def test_rugged_reduction_reports_a_missing_run(tmp_path):
     figures, faults = extra_runs.rugged_reduction(tmp_path)
     assert figures == {} and faults
+
+
+def test_verdicts_that_hold():
+    assert extra_runs.HELD.match("row ref_pm, met on the schematic: 84 deg (at least 45) at tt")
+    assert extra_runs.HELD.match("row det_offset, measured on the schematic: 0.49 V (no limit) at tt")
+    assert not extra_runs.HELD.match("row rugged_vce_cb_a, not measured: 1 of 1 runs gave no value")
+    assert not extra_runs.HELD.match("row p1db, missed on the schematic: 4.1 dBm (at least 5) at ss_hot")
