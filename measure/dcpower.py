@@ -7,6 +7,7 @@ import numpy as np
 from .report import figure, main
 from .spicedata import column, read_table, MeasureError
 from .rf import window_mean
+from .sparam import CELL_WINDOW
 
 ON_PHASE  = (250e-9, 300e-9)
 OFF_PHASE = (550e-9, 600e-9)
@@ -20,6 +21,12 @@ def imbalance(current_a, current_b):
     return 100 * (current_a - current_b) / mean
 
 
+def cells_in_window(*currents, window=CELL_WINDOW):
+    """Number of enabled cells whose current lies inside the window."""
+    low, high = window
+    return sum(1 for current in currents if low <= current <= high)
+
+
 def measure(folder):
     path = folder / "dcpower.dat"
     table = read_table(path)
@@ -31,11 +38,13 @@ def measure(folder):
     ic_b = np.real(column(table, "ic_b", path))
     det = np.real(column(table, "v(det)", path))
 
+    on_a = window_mean(time, ic_a, *ON_PHASE)
+    on_b = window_mean(time, ic_b, *ON_PHASE)
     figure("pdc_mw", window_mean(time, power, *ON_PHASE) * 1e3)
-    figure("ic_a_ma", window_mean(time, ic_a, *ON_PHASE) * 1e3)
-    figure("ic_b_ma", window_mean(time, ic_b, *ON_PHASE) * 1e3)
-    figure("ic_imbalance_pct", imbalance(window_mean(time, ic_a, *ON_PHASE),
-                                         window_mean(time, ic_b, *ON_PHASE)), 3)
+    figure("ic_a_ma", on_a * 1e3)
+    figure("ic_b_ma", on_b * 1e3)
+    figure("cells_in_window", cells_in_window(on_a, on_b), 0)
+    figure("ic_imbalance_pct", imbalance(on_a, on_b), 3)
     figure("poff_mw", window_mean(time, power, *OFF_PHASE) * 1e3)
     figure("ic_a_off_ua", window_mean(time, ic_a, *OFF_PHASE) * 1e6, 3)
     figure("ic_b_off_ua", window_mean(time, ic_b, *OFF_PHASE) * 1e6, 3)
