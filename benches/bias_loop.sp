@@ -19,7 +19,7 @@ ren    en_src   en       1k
 * the whole core, as drawn, with its inductors, reference and match
 xmatch rfin     in_a     in_b     0        input_match
 xcore  in_a in_b out_a out_b common rfout en en nbias vcc 0  pa_core
-xind   out_a    out_b    common   vcc      output_inductors
+xind   out_a    out_b    common   vcc      0        output_inductors
 xref   nbias    vcc      0        bias_ref
 rin    rfin     0        50
 rout   rfout    0        50

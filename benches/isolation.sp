@@ -16,7 +16,7 @@ renb   enb_src enb     1k
 
 * core, inductors, reference and detector as in pa_driver, inputs terminated
 xcore  in in out_a out_b common rfout ena enb nbias vcc 0  pa_core
-xind   out_a out_b common vcc                        output_inductors
+xind   out_a out_b common vcc 0                      output_inductors
 xref   nbias vcc 0                                   bias_ref
 xdet   rfout nbias det vcc 0                         detector
 rin    in      0       50

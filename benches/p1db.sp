@@ -15,18 +15,20 @@ venb   enb_src 0       {vddd}
 renb   enb_src enb     1k
 
 * available power steps in dBm
-* Each level is held for dwell, so that the cell bias and self-heating
-* settle (slowest pole about 5.5 ns). make p1db-long reruns it at 100 ns.
+* The levels from -11 dBm up are held for dwell, so that the cell bias and
+* self-heating settle (slowest pole about 5.5 ns), and make p1db-long reruns
+* them at 100 ns. Below that the bias does not move, so each level is held for
+* settle, which leaves 5 ns after the step and covers the 1 ns tone window.
 .param dwell = 30n
-.param levels = 14
+.param settle = 6n
+.param t1 = {4*settle}
 vlevel level   0       pwl(
-+ 0 -30  {1*dwell} -30  {1*dwell+0.1n} -25  {2*dwell} -25
-+ {2*dwell+0.1n} -20  {3*dwell} -20  {3*dwell+0.1n} -17  {4*dwell} -17
-+ {4*dwell+0.1n} -15  {5*dwell} -15  {5*dwell+0.1n} -14  {6*dwell} -14
-+ {6*dwell+0.1n} -13  {7*dwell} -13  {7*dwell+0.1n} -12  {8*dwell} -12
-+ {8*dwell+0.1n} -11  {9*dwell} -11  {9*dwell+0.1n} -10  {10*dwell} -10
-+ {10*dwell+0.1n} -9  {11*dwell} -9  {11*dwell+0.1n} -8  {12*dwell} -8
-+ {12*dwell+0.1n} -7  {13*dwell} -7  {13*dwell+0.1n} -6  {14*dwell} -6
++ 0 -30  {1*settle} -30  {1*settle+0.1n} -24  {2*settle} -24
++ {2*settle+0.1n} -18  {3*settle} -18  {3*settle+0.1n} -14  {t1} -14
++ {t1+0.1n} -11  {t1+1*dwell} -11  {t1+1*dwell+0.1n} -9  {t1+2*dwell} -9
++ {t1+2*dwell+0.1n} -8  {t1+3*dwell} -8  {t1+3*dwell+0.1n} -7  {t1+4*dwell} -7
++ {t1+4*dwell+0.1n} -6  {t1+5*dwell} -6  {t1+5*dwell+0.1n} -5  {t1+6*dwell} -5
++ {t1+6*dwell+0.1n} -3  {t1+7*dwell} -3
 + )
 
 * 5 GHz tone from 50 ohm, 0.632 V peak open circuit is 0 dBm available
@@ -37,15 +39,17 @@ rload  rfout   0       50
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 .options method=gear reltol=1e-4
-.tran 5p {levels * dwell} 0 5p
+.tran 5p {t1 + 7*dwell} 0 5p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * The core is extracted flat, so cell A's CE device is probed by the names
 * that the core's top cell labels.
-save v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1)
+save v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1) l.xdut.xind.xcoil.la#branch l.xdut.xind.xcoil.lb#branch
 run
-wrdata sweep.dat v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1)
+let ic_a = -l.xdut.xind.xcoil.la#branch
+let ic_b = -l.xdut.xind.xcoil.lb#branch
+wrdata sweep.dat v(level) v(rfout) v(xdut.out_a) v(xdut.out_b) v(xdut.xcore.xcella_mid) v(xdut.xcore.xcella_emit1) ic_a ic_b
 .endc
 .end

@@ -20,6 +20,10 @@ vport2 rfout   0       dc 0 ac 0 portnum 2 z0 50
 
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
+* collector impedance probes, silent in sp
+iinja  0       xdut.out_a  dc 0 ac 0
+iinjb  0       xdut.out_b  dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -82,5 +86,17 @@ sp dec 100 100e6 20e9
 wrdata sp_wide_both.dat s_1_1 s_1_2 s_2_1 s_2_2
 sp lin 101 4.5e9 5.5e9
 wrdata sp_band_both.dat s_1_1 s_1_2 s_2_1 s_2_2
+
+* even-mode collector impedance
+* Equal currents go into both collectors with the input port silent, so
+* V/I includes each cell's own output admittance. Outside sp a portnum source
+* is its z0 in series with its ac value, so the ports stay 50 ohm loads.
+alter vport1 acmag = 0
+alter iinja acmag = 1
+alter iinjb acmag = 1
+ac lin 1 5e9 5e9
+wrdata zcoll_5g.dat v(xdut.out_a) v(xdut.out_b)
+ac lin 1 10e9 10e9
+wrdata zcoll_10g.dat v(xdut.out_a) v(xdut.out_b)
 .endc
 .end

@@ -11,7 +11,7 @@ xmatch  rfin  in_a  in_b  gnd                   input_match
 xcore   in_a  in_b  out_a out_b common rfout en_a en_b nbias vcc gnd  pa_core
 
 * off-core inductors
-xind    out_a out_b common vcc                  output_inductors
+xind    out_a out_b common vcc gnd              output_inductors
 
 * always-on reference
 xref    nbias vcc gnd                           bias_ref

@@ -35,14 +35,23 @@ CORNERS         = ("tt", "ss_cold", "ss_hot", "ff_cold")
 # inductor models, as in circuits/inductors.spice
 Q             = 10.0
 COIL_RDC      = 0.3
-LFEED         = 1.5e-9
+LFEED         = 3.0e-9
 LFEED_RDC     = 0.3
+LCELL_RDC     = 0.3
 
-# Lfeed resonates with C1 and the common node's wiring above the band, so the
-# cell-side load rises through it and offsets the cells' gain roll-off.
-# Absorbing Lfeed at f0 put the resonance near 3 GHz and the gain peak below
-# the band. 8.2 GHz centres the gain peak on the extracted core.
-F_TANK        = 8.2e9
+# cell load line
+# Each branch and the common shunt form an L-match from the branch's share of
+# the output down to RCELL. The collector resonator's loss and the cell's own
+# output conductance take the collector to 37 to 44 ohm over the corners.
+RCELL         = 50.0          # ohm, the network's part at each collector
+CP            = 1.28e-12      # collector shunt with the cell and wiring loads
+CBLOCK        = 10e-12        # DC block at the ground end of Lcell
+
+# A shunt capacitance at the collector alone makes the match a low-pass pi,
+# and the gain then peaks near 2 GHz. Lcell resonates the collector shunt at
+# f0, so the match is band-pass and the shunt still shorts 10 GHz. Lcell
+# returns to ground through its own block, because its tank current through
+# the VCC bypass would put RF on the supply.
 
 # cap_cmim, from the kit's capacitors_mod.lib
 CMIM_AREA     = 1.5e-15       # F/um^2
@@ -96,6 +105,11 @@ class Combiner:
     c2: float
     c1: float
     cdc: float
+    rcell: float
+    q: float
+    cp: float
+    lcell: float
+    cblock: float
 
 
 def check_positive(**values):
@@ -112,15 +126,24 @@ def cdc_value(z0=Z0, f_low=BAND[0], loss_db=CDC_LOSS_DB, margin=CDC_MARGIN):
     return margin / (2 * math.pi * f_low * reactance)
 
 
-def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, f_tank=F_TANK):
-    check_positive(z0=z0, f0=f0, k=k, lfeed=lfeed, f_tank=f_tank)
+def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, rcell=RCELL, cp=CP, cblock=CBLOCK):
+    check_positive(z0=z0, f0=f0, k=k, lfeed=lfeed, rcell=rcell, cp=cp, cblock=cblock)
     if k >= 1:
         raise ValueError(f"k must be below 1, got {k}")
 
+    # output through Cdc, as a parallel pair at common
     w0 = 2 * math.pi * f0
-    l = z0 / w0
-    ca = 1 / (w0 * z0)
-    cb = 1 / (2 * w0 * z0)
+    cdc = cdc_value(z0)
+    output = 1 / (z0 + 1 / (1j * w0 * cdc))
+    share = 2 / output.real
+    if share <= rcell:
+        raise ValueError(f"rcell {rcell} ohm is not below the branch share {share:.1f} ohm")
+
+    # L-match of each branch, series L and shunt C at common
+    q = math.sqrt(share / rcell - 1)
+    l = q * rcell / w0
+    ca = 2 * q / (w0 * share)
+    cb = 1 / (2 * w0**2 * l)
     l3 = 0.75 * l
     c3 = 1 / (4 * w0**2 * l3)
 
@@ -130,12 +153,17 @@ def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, f_tank=F_TANK):
     lsh = (lx**2 - m**2) / m
     cresonator = 1 / (w0**2 * lsh)
 
+    # Lfeed and the output's own susceptance absorbed at common
+    c1 = ca - output.imag / w0 + 1 / (w0**2 * lfeed)
+
+    # collector resonator, Lcell in series with its block against cp
+    lcell = (1 / cp + 1 / cblock) / w0**2
+
     return Combiner(
         z0=z0, f0=f0, k=k, lfeed=lfeed, r=2 * z0,
         ca=ca, cb=cb, l=l, l3=l3, c3=c3,
         lx=lx, m=m, lsh=lsh, cresonator=cresonator, c2=cb + cresonator,
-        c1=1 / ((2 * math.pi * f_tank)**2 * lfeed),
-        cdc=cdc_value(z0),
+        c1=c1, cdc=cdc, rcell=rcell, q=q, cp=cp, lcell=lcell, cblock=cblock,
     )
 
 
@@ -159,7 +187,8 @@ def ladder_impedance(omega, l, rdc, q=Q, f0=F0):
 
 
 def combiner_sparams(values, freqs, cap_scale=1.0, riso=None, port_load=0.0,
-                     common_load=0.0, coil_rdc=COIL_RDC, feed_rdc=LFEED_RDC):
+                     common_load=0.0, coil_rdc=COIL_RDC, feed_rdc=LFEED_RDC,
+                     cell_rdc=LCELL_RDC):
     """S matrix (ports out_a, out_b, rfout) of the combiner with the Q 10 coil."""
     riso = values.r if riso is None else riso
     z0 = values.z0
@@ -201,6 +230,12 @@ def combiner_sparams(values, freqs, cap_scale=1.0, riso=None, port_load=0.0,
         branch(2, None, 1 / ladder_impedance(omega, values.lfeed, feed_rdc))
         cap(2, 3, values.cdc)
 
+        # collector shunt and resonator
+        block = 1 / (1j * omega * values.cblock * cap_scale)
+        for node in (0, 1):
+            cap(node, None, values.cp)
+            branch(node, None, 1 / (ladder_impedance(omega, values.lcell, cell_rdc) + block))
+
         # wire and device loads are fixed, so they do not follow cap_scale
         for node, load in ((0, port_load), (1, port_load), (2, common_load)):
             branch(node, None, 1j * omega * load)
@@ -224,9 +259,7 @@ def db(value):
 
 def drawn_values(values):
     """Values as drawn, less the loads that the core already puts there."""
-    # A shunt load at each cell-side port acts as twice its value across the
-    # ports in odd mode, so half of it comes off C2.
-    return dataclasses.replace(values, c2=values.c2 - PORT_LOAD / 2,
+    return dataclasses.replace(values, cp=values.cp - PORT_LOAD,
                                c1=values.c1 - COMMON_WIRE)
 
 
@@ -281,7 +314,14 @@ SWEEP_HEADER = ("# coupling_sweep.csv   isolation bench against coil coupling\n"
                 "# isolation bench, least isolation over 4.5 to 5.5 GHz in dB.\n")
 
 
-def read_sweep(path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
+SWEEP_DESIGN = ("k", "lfeed_nh", "rcell_ohm", "cp_pf")
+
+
+def design_columns(lfeed=LFEED, rcell=RCELL, cp=CP):
+    return (lfeed * 1e9, rcell, cp * 1e12)
+
+
+def read_sweep(path=SWEEP_TABLE, lfeed=LFEED, rcell=RCELL, cp=CP):
     """Bench isolation against k from the committed sweep table."""
     path = Path(path)
     if not path.is_file():
@@ -291,8 +331,10 @@ def read_sweep(path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
     if len(rows) < 2:
         raise ValueError(f"{path} holds no rows")
     header = [name.strip() for name in rows[0]]
-    if header[:3] != ["k", "lfeed_nh", "ftank_ghz"] or sorted(header[3:]) != sorted(CORNERS):
+    fixed = len(SWEEP_DESIGN)
+    if tuple(header[:fixed]) != SWEEP_DESIGN or sorted(header[fixed:]) != sorted(CORNERS):
         raise ValueError(f"{path}: unexpected header {header}")
+    wanted = design_columns(lfeed, rcell, cp)
     sweep = {}
     for row in rows[1:]:
         if len(row) != len(header):
@@ -303,18 +345,19 @@ def read_sweep(path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
             raise ValueError(f"{path}: unparsed row {row}") from None
         if not all(math.isfinite(number) for number in numbers):
             raise ValueError(f"{path}: row {row} holds nan or inf")
-        if abs(numbers[1] - lfeed * 1e9) > 1e-6 or abs(numbers[2] - f_tank / 1e9) > 1e-6:
-            raise ValueError(f"{path}: swept with Lfeed {numbers[1]} nH and a tank at "
-                             f"{numbers[2]} GHz, the design differs; run combiner.py "
-                             f"--sweep-k again")
-        sweep[round(numbers[0], 2)] = dict(zip(header[3:], numbers[3:]))
+        if any(abs(got - want) > 1e-6 for got, want in zip(numbers[1:fixed], wanted)):
+            raise ValueError(f"{path}: swept with Lfeed {numbers[1]} nH, rcell {numbers[2]} "
+                             f"ohm and cp {numbers[3]} pF, the design differs; run "
+                             f"combiner.py --sweep-k again")
+        sweep[round(numbers[0], 2)] = dict(zip(header[fixed:], numbers[fixed:]))
     return sweep
 
 
-def write_sweep(sweep, path=SWEEP_TABLE, lfeed=LFEED, f_tank=F_TANK):
-    lines = [SWEEP_HEADER.rstrip("\n"), "k,lfeed_nh,ftank_ghz," + ",".join(CORNERS)]
+def write_sweep(sweep, path=SWEEP_TABLE, lfeed=LFEED, rcell=RCELL, cp=CP):
+    design = ",".join(f"{value:.3f}" for value in design_columns(lfeed, rcell, cp))
+    lines = [SWEEP_HEADER.rstrip("\n"), ",".join(SWEEP_DESIGN + CORNERS)]
     for k in sorted(sweep):
-        lines.append(f"{k:.2f},{lfeed * 1e9:.3f},{f_tank / 1e9:.3f}," +
+        lines.append(f"{k:.2f},{design}," +
                      ",".join(f"{sweep[k][corner]:.2f}" for corner in CORNERS))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -416,17 +459,21 @@ def devices(values):
     half = values.c1 / 2
     return [
         Device("xc1a", "common", "gnd", half,
-               "half of C1, resonates Lfeed above the band"),
+               "half of C1, match shunt with Lfeed absorbed"),
         Device("xc1b", "common", "gnd", half,
                "other half, mirrored about the axis"),
         Device("xc2", "out_a", "out_b", values.c2,
-               "CB plus the coil resonator, less half the port load"),
+               "CB plus the coil resonator"),
         Device("xc3a", "out_a", "common", values.c3,
                "trap with the branch L3 at 10 GHz"),
         Device("xc3b", "out_b", "common", values.c3,
                "trap with the branch L3 at 10 GHz"),
         Device("xcdc", "common", "rfout", values.cdc,
                "DC block, under 0.1 dB at 4.5 GHz"),
+        Device("xcpa", "out_a", "gnd", values.cp,
+               "collector shunt, less the port load"),
+        Device("xcpb", "out_b", "gnd", values.cp,
+               "collector shunt, less the port load"),
     ]
 
 
@@ -442,15 +489,18 @@ def netlist(values):
         "*",
         "* This file is typed out by design/combiner.py. Change the script and",
         "* write it again. The values hold only with coupled_coil",
-        f"* lx={values.lx * 1e9:.3f}n k={values.k:.2f} and an inductor_q10 Lfeed of "
-        f"l={values.lfeed * 1e9:.3f}n at common. Wire loads",
-        "* come from the extracted core and are left out here.",
+        f"* lx={values.lx * 1e9:.3f}n k={values.k:.2f}, an inductor_q10 Lfeed of "
+        f"l={values.lfeed * 1e9:.3f}n at common",
+        f"* and Lcell of l={values.lcell * 1e9:.3f}n at each collector, as "
+        "output_inductors.spice has them.",
+        "* Wire loads come from the extracted core and are left out here.",
         "",
         ".subckt combiner common out_a out_b rfout gnd",
         "",
     ]
 
-    groups = (("* shunt at the common port", ("xc1a", "xc1b")),
+    groups = (("* collector shunt", ("xcpa", "xcpb")),
+              ("* shunt at the common port", ("xc1a", "xc1b")),
               ("* odd-mode resonator", ("xc2",)),
               ("* second-harmonic trap", ("xc3a", "xc3b")),
               ("* output DC block", ("xcdc",)))
@@ -475,19 +525,36 @@ def netlist(values):
 
 
 def coil_netlist(values):
+    side = cmim_side(values.cblock)
+    block = cmim_value(side, side)
+    reactance = 1 / (2 * math.pi * values.f0 * block)
     lines = [
         "* " + "-" * 76,
-        "* output_inductors.spice   combiner coil and supply feed beside the core",
+        "* output_inductors.spice   combiner coil, supply feed and cell resonators",
         "* " + "-" * 76,
         "*",
         "* This file is typed out by design/combiner.py together with",
         "* combiner.spice. Change the script and write both again.",
         "",
-        ".subckt output_inductors out_a out_b common vcc",
+        ".subckt output_inductors out_a out_b common vcc gnd",
+        "",
+        "* combiner coil and supply feed",
         f"xcoil  out_a out_b common  coupled_coil lx={values.lx * 1e9:.3f}n "
         f"k={values.k:.2f} rdc={COIL_RDC:g}",
         f"xfeed  common vcc          inductor_q10 l={values.lfeed * 1e9:.3f}n "
         f"rdc={LFEED_RDC:g}",
+        "",
+        "* collector resonators",
+        "* Each Lcell resonates its collector shunt at f0 through its own block to",
+        "* gnd. A return through VCC would put the tank current on the supply.",
+        f"xlca   out_a lcell_a       inductor_q10 l={values.lcell * 1e9:.3f}n "
+        f"rdc={LCELL_RDC:g}",
+        f"xlcb   out_b lcell_b       inductor_q10 l={values.lcell * 1e9:.3f}n "
+        f"rdc={LCELL_RDC:g}",
+        f"xcka   lcell_a gnd         cap_cmim w={side:.2f}u l={side:.2f}u"
+        f"    ; {block * 1e12:.2f} pF, {reactance:.1f} ohm at f0",
+        f"xckb   lcell_b gnd         cap_cmim w={side:.2f}u l={side:.2f}u",
+        "",
         ".ends output_inductors",
     ]
     return "\n".join(lines) + "\n"
@@ -548,7 +615,11 @@ def report(values, rule, table, sweep):
         ("C2",         values.c2 * 1e12,       "pF"),
         ("Lfeed",      values.lfeed * 1e9,     "nH"),
         ("C1",         values.c1 * 1e12,       "pF"),
-        ("Ftank",      F_TANK / 1e9,           "GHz"),
+        ("Rcell",      values.rcell,           "ohm"),
+        ("Q",          values.q,               ""),
+        ("Cp",         values.cp * 1e12,       "pF"),
+        ("Lcell",      values.lcell * 1e9,     "nH"),
+        ("Cblock",     values.cblock * 1e12,   "pF"),
         ("Cdc",        values.cdc * 1e12,      "pF"),
     ]
     out = ["value        number  unit"]

@@ -41,6 +41,7 @@ PIN_ZONE    = 3.0      # beside a path, where its pins change layer
 SLOT_C1     = 22.0
 SLOT_C2     = 25.5
 SLOT_C3     = 14.5
+SLOT_CP     = 33.0
 SLOT_CDC    = 55.0
 
 # pins of the path
@@ -166,15 +167,16 @@ def slot(size, reserve):
 
 def draw_combiner(canvas, sizes, base):
     """Combiner above the cells' out pins, bars and tabs on TopMetal2."""
-    need(sizes, ["xc1a", "xc1b", "xc2", "xc3a", "xc3b", "xcdc", "xriso"], COMBINER)
+    need(sizes, ["xc1a", "xc1b", "xc2", "xc3a", "xc3b", "xcdc", "xcpa", "xcpb", "xriso"], COMBINER)
     ports = {}
 
     # slots
     slot_c1 = slot(sizes["xc1a"], SLOT_C1)
     slot_c2 = slot(sizes["xc2"], SLOT_C2)
     slot_c3 = slot(sizes["xc3a"], SLOT_C3)
+    slot_cp = slot(sizes["xcpa"], SLOT_CP)
     slot_cdc = slot(sizes["xcdc"], SLOT_CDC)
-    row_height = max(slot_c1, slot_c2, slot_c3)
+    row_height = max(slot_c1, slot_c2, slot_c3, slot_cp)
 
     # out bars and the isolation resistor between them
     riso_w, riso_l = sizes["xriso"]
@@ -200,7 +202,9 @@ def draw_combiner(canvas, sizes, base):
 
     c3_edge = slot_c2 / 2 + CAP_GAP
     c1_edge = c3_edge + slot_c3 + CAP_GAP
+    cp_edge = c1_edge + slot_c1 + CAP_GAP
     halves = {}
+    shunts = {}
     for sign, side in ((-1, "a"), (1, "b")):
         w3, l3 = sizes[f"xc3{side}"]
         x3 = -c3_edge - w3 if sign < 0 else c3_edge
@@ -214,7 +218,14 @@ def draw_combiner(canvas, sizes, base):
         top_tab(canvas, c1, common_bar, c1.x1 + 1.0, c1.x2 - 1.0)
         halves[side] = c1
 
-    span = c1_edge + slot_c1
+        # collector shunt beside the out bar, its bottom plate taken down later
+        wp, lp = sizes[f"xcp{side}"]
+        xp = -cp_edge - wp if sign < 0 else cp_edge
+        cp = Cap(canvas, (wp, lp), xp, row)
+        top_tab(canvas, cp, bar, cp.x1 + 1.0, cp.x2 - 1.0)
+        shunts[side] = cp
+
+    span = cp_edge + slot_cp
     canvas.box("TopMetal2", -span, common, span, common + RF_WIDTH)
 
     # output DC block on the axis, rfout at the top edge
@@ -248,6 +259,7 @@ def draw_combiner(canvas, sizes, base):
         "outer": riser + RF_WIDTH,
         "top": top_edge,
         "c1": halves,
+        "cp": shunts,
     }
 
 
@@ -469,13 +481,15 @@ def main():
     draw_ring(canvas, -half, 0.0, half, height)
     ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
 
-    # C1 halves down to the paths' ground sheets, under the out bars
+    # C1 halves and collector shunts down to the paths' ground sheets, under
+    # the out bars
     for side, trans in (("a", place_a), ("b", place_b)):
-        c1 = combiner["c1"][side]
         sheet = trans * pins["gnd"][1]
-        if c1.x1 < sheet.left or c1.x2 > sheet.right:
-            raise ValueError("C1 does not lie over the path's ground sheet")
-        canvas.box("Metal5", c1.x1 + 1.0, sheet.bottom, c1.x2 - 1.0, c1.y1)
+        for name in ("c1", "cp"):
+            cap = combiner[name][side]
+            if cap.x1 < sheet.left or cap.x2 > sheet.right:
+                raise ValueError(f"{name} does not lie over the path's ground sheet")
+            canvas.box("Metal5", cap.x1 + 1.0, sheet.bottom, cap.x2 - 1.0, cap.y1)
 
     # labels, ports and the probed inner nets
     for name, (layer, x, y) in ports.items():

@@ -69,6 +69,18 @@ def merged(first, second):
     return freq[order], values[order]
 
 
+def collector_impedance(path, target):
+    """Even-mode impedance of the two collectors, V over the 1 A injected into each."""
+    table = read_table(path)
+    freq = np.real(column(table, "frequency", path))
+    volts = [column(table, name, path) for name in ("v(xdut.out_a)", "v(xdut.out_b)")]
+    if any(not np.iscomplexobj(v) for v in volts):
+        raise MeasureError(f"{path.name}: collector voltages are not complex")
+    if freq.size != 1 or not np.isclose(freq[0], target, rtol=1e-6):
+        raise MeasureError(f"{path.name}: one point at {target:g} Hz expected")
+    return complex((volts[0][0] + volts[1][0]) / 2)
+
+
 def measure(folder):
     for state, enabled in STATES.items():
         currents = check_bias(folder / f"op_{state}.dat", enabled)
@@ -98,6 +110,12 @@ def measure(folder):
             inside = band(band_freq, s21_db, *BAND)
             figure("s21_flat_db", float(inside.max() - inside.min()))
             figure("s11_max_db", float(band(band_freq, s11_db, *BAND).max()))
+
+            fundamental = collector_impedance(folder / "zcoll_5g.dat", F0)
+            harmonic = collector_impedance(folder / "zcoll_10g.dat", 2 * F0)
+            figure("z_coll_5g_re_ohm", fundamental.real)
+            figure("z_coll_5g_im_ohm", fundamental.imag)
+            figure("z_coll_10g_mag_ohm", abs(harmonic))
 
 
 if __name__ == "__main__":
