@@ -8,7 +8,7 @@
 .subckt output_inductors out_a out_b common vcc gnd
 
 * combiner coil and supply feed
-xcoil  out_a out_b common  coupled_coil lx=0.958n k=0.30 rdc=0.3
+xcoil  out_a out_b common  coupled_coil lx=0.804n k=0.55 rdc=0.3
 xfeed  common vcc          inductor_q10 l=3.000n rdc=0.3
 
 * collector resonators

@@ -27,43 +27,97 @@ def designed():
 # Known answers at 5 GHz and 50 ohm
 # ----------------------------------------------------------------------------
 
+W0 = 2 * math.pi * 5e9
+
+
+def nominal(**change):
+    settings = dict(z0=50, f0=5e9, k=0.3, lfeed=3e-9, rcell=50, cp=1.28e-12, cblock=10e-12)
+    settings.update(change)
+    return combiner.combiner_values(**settings)
+
+
 @pytest.mark.parametrize("field, expected", [
-    ("l",  1.592e-9),
-    ("ca", 0.637e-12),
-    ("cb", 0.318e-12),
-    ("l3", 1.194e-9),
-    ("c3", 0.212e-12),
-    ("r",  100.0),
+    ("q",     1.044),
+    ("l",     1.661e-9),
+    ("ca",    0.636e-12),
+    ("cb",    0.305e-12),
+    ("l3",    1.246e-9),
+    ("c3",    0.203e-12),
+    ("c1",    0.845e-12),
+    ("lcell", 0.893e-9),
+    ("r",     100.0),
 ])
-def test_wilkinson_values(field, expected):
-    values = combiner.combiner_values(z0=50, f0=5e9, k=0.3)
-    assert getattr(values, field) == pytest.approx(expected, rel=0.01)
+def test_match_values(field, expected):
+    assert getattr(nominal(), field) == pytest.approx(expected, rel=0.002)
 
 
 @pytest.mark.parametrize("field, expected", [
-    ("lx",         0.918e-9),
-    ("m",          0.276e-9),
-    ("lsh",        2.786e-9),
-    ("cresonator", 0.364e-12),
-    ("c2",         0.682e-12),
+    ("lx",         0.958e-9),
+    ("m",          0.287e-9),
+    ("lsh",        2.907e-9),
+    ("cresonator", 0.349e-12),
+    ("c2",         0.654e-12),
 ])
 def test_coil_row_at_k_03(field, expected):
-    values = combiner.combiner_values(z0=50, f0=5e9, k=0.3)
-    assert getattr(values, field) == pytest.approx(expected, rel=0.01)
+    assert getattr(nominal(), field) == pytest.approx(expected, rel=0.002)
 
 
-def test_feed_resonates_with_c1_above_the_band():
-    values = combiner.combiner_values(z0=50, f0=5e9, k=0.3, lfeed=1.5e-9, f_tank=6.3e9)
-    assert values.c1 == pytest.approx(0.4254e-12, rel=1e-3)
-    resonance = 1 / (2 * math.pi * math.sqrt(values.lfeed * values.c1))
-    assert resonance == pytest.approx(6.3e9, rel=1e-9)
+def branch_load(values, omega=W0):
+    """Lossless even-mode load of one branch, seen from its collector."""
+    output = 2 * (values.z0 + 1 / (1j * omega * values.cdc))
+    common = 1j * omega * values.c1 / 2 + 1 / (2j * omega * values.lfeed) + 1 / output
+    branch = 1 / (1 / (1j * omega * values.l3) + 1j * omega * values.c3)
+    return branch + 1 / common
 
 
-def test_values_scale_with_frequency():
-    low = combiner.combiner_values(f0=5e9)
-    high = combiner.combiner_values(f0=10e9)
-    assert high.l == pytest.approx(low.l / 2, rel=1e-9)
-    assert high.c3 == pytest.approx(low.c3 / 2, rel=1e-9)
+@pytest.mark.parametrize("rcell", [40.0, 50.0])
+def test_branch_presents_rcell_at_f0(rcell):
+    load = branch_load(nominal(rcell=rcell))
+    assert load.real == pytest.approx(rcell, rel=1e-9)
+    assert load.imag == pytest.approx(0.0, abs=1e-6)
+
+
+def test_branch_load_moves_off_f0():
+    assert abs(branch_load(nominal(), 0.9 * W0).imag) > 5
+
+
+@pytest.mark.parametrize("cp", [1.0e-12, 1.28e-12, 1.6e-12])
+def test_collector_resonator_cancels_cp_at_f0(cp):
+    values = nominal(cp=cp)
+    admittance = 1j * W0 * values.cp + 1 / (1j * W0 * values.lcell + 1 / (1j * W0 * values.cblock))
+    assert abs(admittance) < 1e-12
+    assert values.lcell > 1 / (W0**2 * cp)
+
+
+def test_collector_shunt_is_low_at_the_harmonic():
+    values = nominal()
+    omega = 2 * W0
+    admittance = 1j * omega * values.cp + 1 / (1j * omega * values.lcell + 1 / (1j * omega * values.cblock))
+    assert abs(1 / admittance) < 20
+
+
+def test_odd_mode_resonates_at_f0():
+    values = nominal()
+    admittance = 2j * W0 * values.c2 + 1 / (1j * W0 * values.l) + 2 / (1j * W0 * values.lsh)
+    assert abs(admittance) < 1e-12
+
+
+def test_trap_resonates_at_the_second_harmonic():
+    values = nominal()
+    resonance = 1 / (2 * math.pi * math.sqrt(values.l3 * values.c3))
+    assert resonance == pytest.approx(10e9, rel=1e-9)
+    assert values.lx + values.m == pytest.approx(values.l3, rel=1e-12)
+
+
+def test_rcell_above_the_branch_share_raises():
+    with pytest.raises(ValueError, match="branch share"):
+        nominal(rcell=110.0)
+
+
+def test_trap_follows_the_design_frequency():
+    values = nominal(f0=6e9)
+    resonance = 1 / (2 * math.pi * math.sqrt(values.l3 * values.c3))
+    assert resonance == pytest.approx(12e9, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -78,12 +132,7 @@ def test_ladder_q_is_10_at_f0():
 
 
 def test_split_is_even_and_isolated_at_f0():
-    # Lfeed absorbed at f0, C1 = CA + 1/(w0^2 Lfeed): the classic lumped Wilkinson
-    w0 = 2 * math.pi * 5e9
-    lfeed = 1.5e-9
-    c1 = 1 / (w0 * 50) + 1 / (w0**2 * lfeed)
-    values = combiner.combiner_values(k=0.3, lfeed=lfeed,
-                                      f_tank=1 / (2 * math.pi * math.sqrt(lfeed * c1)))
+    values = nominal()
     s = combiner.combiner_sparams(values, [5e9])[0]
     assert abs(s[0, 2]) == pytest.approx(abs(s[1, 2]), rel=1e-9)
     assert np.allclose(s, s.T)
@@ -151,8 +200,9 @@ def test_sweep_table_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("1.500,", "3.000,", 1),
-    lambda text: text.replace("8.200,", "5.000,", 1),
+    lambda text: text.replace("3.000,", "1.500,", 1),
+    lambda text: text.replace("50.000,", "40.000,", 1),
+    lambda text: text.replace("1.280,", "1.000,", 1),
     lambda text: text.replace("12.25", "twelve"),
     lambda text: text.replace("ss_hot", "ss_warm"),
     lambda text: text.replace("12.25", "nan"),
@@ -214,7 +264,9 @@ def test_netlist_carries_no_wire_loads():
     {"k": 0},
     {"k": 1.2},
     {"lfeed": -1e-9},
-    {"f_tank": 0},
+    {"rcell": 0},
+    {"cp": -1e-12},
+    {"cblock": float("inf")},
     {"f0": "5e9"},
 ])
 def test_bad_values_raise(kwargs):

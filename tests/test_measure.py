@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import antiphase, detector, isolation, sparam, startup, top
+from measure import antiphase, detector, isolation, p1db as p1db_bench, sparam, startup, top
 from measure.rf import (MeasureError, detector_steps, dbm_from_peak, mu_factor, p1db,
                         peak_from_dbm, settle_time, tone_amplitude, window_mean)
 from measure.spicedata import read_table
@@ -97,6 +97,59 @@ def test_p1db_refuses_bad_sweeps():
 
 
 # ----------------------------------------------------------------------------
+# Power sweep reductions
+# ----------------------------------------------------------------------------
+
+def test_value_at_5_dbm_output_is_interpolated():
+    pout = np.array([-1.0, 3.0, 4.0, 6.0, 8.0])
+    troughs = np.array([0.60, 0.50, 0.45, 0.35, 0.20])
+    assert p1db_bench.at_output(pout, troughs) == pytest.approx(0.40, abs=1e-12)
+    assert p1db_bench.at_output(pout, troughs, 3.5) == pytest.approx(0.475, abs=1e-12)
+
+
+def test_value_at_5_dbm_output_needs_a_crossing():
+    with pytest.raises(MeasureError):
+        p1db_bench.at_output(np.array([0.0, 2.0, 4.5]), np.array([0.5, 0.4, 0.3]))
+    with pytest.raises(MeasureError):
+        p1db_bench.at_output(np.array([0.0, 6.0]), np.array([0.5, np.nan]))
+    with pytest.raises(MeasureError):
+        p1db_bench.at_output(np.array([0.0, 6.0]), np.array([0.5]))
+
+
+@pytest.mark.parametrize("ratio, expected", [(0.1, -20.0), (0.05, -26.0206), (0.5, -6.0206)])
+def test_collector_second_harmonic(ratio, expected):
+    time = uneven_time(4e-9, 20000)
+    volts = 1.5 + 0.8 * np.sin(2 * np.pi * 5e9 * time) \
+        + 0.8 * ratio * np.cos(2 * np.pi * 10e9 * time)
+    assert p1db_bench.harmonic_dbc(time, volts, 4e-9) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("first, top", [([10e-3, 12e-3], [11e-3, 12.6e-3]),
+                                        ([12e-3, 10e-3], [12.6e-3, 11e-3])])
+def test_current_rise_takes_the_larger_cell(first, top):
+    assert p1db_bench.current_rise(first, top) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_current_rise_can_be_a_fall():
+    assert p1db_bench.current_rise([10e-3, 10e-3], [9e-3, 9.5e-3]) == pytest.approx(-5.0)
+
+
+def test_current_rise_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        p1db_bench.current_rise([0.0, 10e-3], [11e-3, 11e-3])
+    with pytest.raises(MeasureError):
+        p1db_bench.current_rise([10e-3], [11e-3, 11e-3])
+    with pytest.raises(MeasureError):
+        p1db_bench.current_rise([10e-3, np.nan], [11e-3, 11e-3])
+
+
+def test_mean_current_removes_the_tone():
+    time = uneven_time(6e-9, 20000)
+    current = 14e-3 + 9e-3 * np.sin(2 * np.pi * 5e9 * time + 0.3)
+    assert p1db_bench.mean_current(time, current, 6e-9) == pytest.approx(14e-3, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Stability
 # ----------------------------------------------------------------------------
 
@@ -127,9 +180,16 @@ def linear_gain_db(freq):
     return 15 + (freq - 5e9) / 1e9
 
 
+def collector_table(path, freq, volts_a, volts_b):
+    header = ["frequency", "v(xdut.out_a)", "v(xdut.out_a)", "v(xdut.out_b)", "v(xdut.out_b)"]
+    write_table(path, header, [[freq, volts_a.real, volts_a.imag, volts_b.real, volts_b.imag]])
+
+
 def sparam_folder(folder, mu_dip_state=None, currents=None, gain_db=linear_gain_db,
-                  s12_of=None):
+                  s12_of=None, z5=(38 - 2j, 42 + 2j), z10=(4 - 11j, 6 - 13j)):
     currents = currents or {}
+    collector_table(folder / "zcoll_5g.dat", 5e9, *z5)
+    collector_table(folder / "zcoll_10g.dat", 10e9, *z10)
     for state, (on_a, on_b) in sparam.STATES.items():
         ic_a, ic_b = currents.get(state, (14e-3 if on_a else 1e-9, 14e-3 if on_b else 1e-9))
         write_table(folder / f"op_{state}.dat", ["a", "ic_a", "ic_b", "icc"], [[0, ic_a, ic_b, 30e-3]])
@@ -157,6 +217,30 @@ def test_sparam_figures(tmp_path, capsys):
     assert float(figures["s21_flat_db"]) == pytest.approx(1.0, abs=1e-3)
     assert float(figures["s11_max_db"]) == pytest.approx(20 * np.log10(0.2), abs=1e-3)
     assert (tmp_path / "pa_driver_band_both.s2p").is_file()
+
+
+def test_sparam_collector_impedance(tmp_path, capsys):
+    sparam_folder(tmp_path)
+    sparam.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["z_coll_5g_re_ohm"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["z_coll_5g_im_ohm"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["z_coll_10g_mag_ohm"] == pytest.approx(13.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, freq", [("zcoll_5g.dat", 10e9), ("zcoll_10g.dat", 5e9)])
+def test_sparam_collector_impedance_at_the_wrong_frequency(tmp_path, name, freq):
+    sparam_folder(tmp_path)
+    collector_table(tmp_path / name, freq, 40 + 0j, 40 + 0j)
+    with pytest.raises(MeasureError):
+        sparam.measure(tmp_path)
+
+
+def test_sparam_refuses_a_missing_collector_run(tmp_path):
+    sparam_folder(tmp_path)
+    (tmp_path / "zcoll_10g.dat").unlink()
+    with pytest.raises(MeasureError):
+        sparam.measure(tmp_path)
 
 
 @pytest.mark.parametrize("worst", ["a", "b"])
