@@ -100,3 +100,23 @@ def test_placed_coil_is_the_designed_one():
     assert float(re.search(r"k=([0-9.]+)", coil).group(1)) == pytest.approx(values.k, abs=1e-6)
     assert float(re.search(r"l=([0-9.]+)n", feed).group(1)) == pytest.approx(values.lfeed * 1e9, abs=5e-4)
     assert float(re.search(r"rdc=([0-9.]+)", feed).group(1)) == pytest.approx(combiner.LFEED_RDC, abs=1e-6)
+
+
+def placed_cell_resonators():
+    body = re.search(r"\.subckt output_inductors.*?\.ends", PLACED.read_text(), re.S).group(0)
+    return re.findall(r"^xlc[ab]\s+out_[ab]\s+lcell_[ab]\s+inductor_q10\s+(.*)$", body, re.M)
+
+
+def test_placed_cell_resonators_are_the_designed_ones(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "design"))
+    import combiner
+
+    values = combiner.combiner_values(k=combiner.choose_k(combiner.read_sweep())[0])
+    resonators = placed_cell_resonators()
+    assert len(resonators) == 2
+    for resonator in resonators:
+        assert float(re.search(r"l=([0-9.]+)n", resonator).group(1)) == pytest.approx(values.lcell * 1e9, abs=5e-4)
+    z_ac, r_dc = impedance_at_f0(f"inductor_q10 {resonators[0]}", tmp_path)
+    assert z_ac.imag / z_ac.real == pytest.approx(10.0, rel=0.01)
+    assert r_dc < 0.5

@@ -33,8 +33,8 @@ The blocks are listed in the next table, one file each under circuits/ and rtl/.
 | bias_mirror | nbias en bias vcc gnd | beta-helper mirror with NMOS enable switches |
 | bias_ref | nbias vcc gnd | always-on reference with start-up and a compensated Vgs/R servo |
 | vcas_divider | vcc vcas gnd | cascode base divider |
-| combiner | common out_a out_b rfout gnd | C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
-| output_inductors | out_a out_b common vcc | coupled coil (k 0.30) and Lfeed (1.5 nH), typed out by design/combiner.py |
+| combiner | common out_a out_b rfout gnd | collector shunts Cpa and Cpb, C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
+| output_inductors | out_a out_b common vcc gnd | coupled coil (k 0.55), Lfeed (3.0 nH), and an Lcell (0.893 nH) with its 10 pF block at each collector, typed out by design/combiner.py |
 | inductors | | coupled coil and inductor models, Q 10 at 5 GHz |
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
 | detector | rf nbias det vcc gnd | tap, CE rectifier with RC hold, emitter follower |

@@ -1,0 +1,21 @@
+# Cell load line near 40 ohm
+
+## 1. Design
+
+Each cell now sees 36 to 44 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode, both made at the collector. A cap_cmim shunt from each cell-side port to gnd is drawn in the core beside its out bar, and an Lcell inductor model beside the core resonates that shunt at 5 GHz through its own 10 pF block to gnd. The collector node is then a parallel resonator that is transparent at 5 GHz and a low impedance at 10 GHz, where the branch trap is open. Each combiner branch with the common shunt forms an L-match from the branch's share of the output (104.5 ohm, 50 ohm through Cdc shared by two) down to 50 ohm, and the loss of the Q 10 resonator with the cell's own output conductance brings the collector to about 40 ohm. In odd mode the shunt and Lcell cancel at 5 GHz, so C2 keeps its form CB + Cresonator. design/combiner.py computes every value from these equations, and the values at k = 0.55 are listed below.
+
+| Cp (total) | Lcell | Q | branch L | L3 | C3 | common shunt | Lfeed | C1 | C2 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.28 pF | 0.893 nH | 1.044 | 1.661 nH | 1.246 nH | 0.203 pF | 0.636 pF | 3.0 nH | 0.845 pF | 1.299 pF |
+
+The drawn shunt is 1.164 pF, because the cell and its wiring put 116 fF on each port. The coupling rule now lands on k = 0.55, the largest grid point that keeps the isolation bench at 11 dB or more at its worst corner (11.14 dB at ss_hot, design/coupling_sweep.csv at f1fc9f0). The sparam bench prints the even-mode collector impedance (z_coll_5g_re_ohm, z_coll_5g_im_ohm, z_coll_10g_mag_ohm) from equal AC currents injected at both collectors, so the figure includes each cell's own output admittance.
+
+## 2. Failures met on the way
+
+A collector shunt alone, as in the first hand sketch (1 pF at each collector, a 1.8 nH branch and a capacitive common node), makes the match a low-pass pi. The cells drive it as current sources, so the output power follows the real part of the collector load, which rises below the band. A scratch copy of the sparam run on the extracted core at 0ef04ab, with the combiner values changed in the deck, peaked at 1.91 GHz with 20.4 dB against 16.2 dB at 5 GHz and 1.5 dB of flatness (tt). A search over that topology with a nodal model found no sizing under about 115 ohm that keeps the gain peak in the band with 0.8 dB of flatness, so the collector resonator and a fourth inductor model were added.
+
+Returning Lcell to VCC moved the collector impedance at tt to 33 + j9 ohm and the gain peak to 6.3 GHz in the same scratch runs, because the tank current of both cells flows through the supply bypass. Each Lcell therefore has its own block to gnd, which also keeps the coil currents equal to the cell currents that the benches read.
+
+A first sizing with a 1.6 pF shunt and a 1.5 nH Lfeed (not committed) passed at tt but gave 1.45 dB of flatness at ff_cold (sparam on the extracted core), because the cap corners move the resonators by about 5 % and the upper hump of the response entered the band. A 1.28 pF shunt with a 3.0 nH Lfeed keeps the peak in the band at every corner.
+
+At f1fc9f0 the CE trough at 5 dBm output was 0.287 V at ss_cold (p1db on the extracted core), under its 0.30 V floor. The lower load line leaves the CB device well clear of its floor, so the top resistor of the Vcas divider was halved to 90 ohm, which moves Vcas about 30 mV toward VCC.
