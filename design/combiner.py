@@ -68,7 +68,7 @@ RISO_L        = 1.27          # um
 
 # Loads of the nodal model. The wiring is the extracted core's (signoff
 # extract of pa_core), so it is not written into the netlist, and the drawn
-# C1 and C2 give way to it.
+# C1 and the collector shunts give way to it.
 COLLECTOR_LOAD = 49e-15       # one cell's CB pair, from an .ac run
 PORT_WIRE      = 67e-15
 COMMON_WIRE    = 62e-15
