@@ -8,7 +8,7 @@ Each cell now sees 36 to 43 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode
 |---|---|---|---|---|---|---|---|---|---|
 | 1.28 pF | 0.893 nH | 1.044 | 1.661 nH | 1.246 nH | 0.203 pF | 0.636 pF | 3.0 nH | 0.845 pF | 1.299 pF |
 
-The drawn shunt is 1.164 pF, because the cell and its wiring put 116 fF on each port. The coupling rule now lands on k = 0.55, the largest grid point that keeps the isolation bench at 11 dB or more at its worst corner (11.14 dB at ss_hot, design/coupling_sweep.csv at f1fc9f0). The sparam bench prints the even-mode collector impedance (z_coll_5g_re_ohm, z_coll_5g_im_ohm, z_coll_10g_mag_ohm) from equal AC currents injected at both collectors, so the figure includes each cell's own output admittance.
+The drawn shunt is 1.164 pF, because the cell and its wiring put 116 fF on each port. The coupling rule now lands on k = 0.55, the largest grid point that keeps the isolation bench at 11 dB or more at its worst corner (11.47 dB at ss_hot and ss_cold, design/coupling_sweep.csv, swept again after the Vcas change). The sparam bench prints the even-mode collector impedance (z_coll_5g_re_ohm, z_coll_5g_im_ohm, z_coll_10g_mag_ohm) from equal AC currents injected at both collectors, so the figure includes each cell's own output admittance.
 
 ## 2. Failures met on the way
 
