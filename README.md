@@ -53,7 +53,7 @@ The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which dr
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
 
-The core measures 499.5 by 258.7 um, as `make layout` draws it at 3fddfb6. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
+The core measures 499.5 by 266.2 um, as `make layout` draws it at 345ddcd. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
 
 ![pa_core layout](doc/pa_core_layout.png)
 
