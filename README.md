@@ -33,8 +33,8 @@ The blocks are listed in the next table, one file each under circuits/ and rtl/.
 | bias_mirror | nbias en bias vcc gnd | beta-helper mirror with NMOS enable switches |
 | bias_ref | nbias vcc gnd | always-on reference with start-up and a compensated Vgs/R servo |
 | vcas_divider | vcc vcas gnd | cascode base divider |
-| combiner | common out_a out_b rfout gnd | C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
-| output_inductors | out_a out_b common vcc | coupled coil (k 0.30) and Lfeed (1.5 nH), typed out by design/combiner.py |
+| combiner | common out_a out_b rfout gnd | collector shunts Cpa and Cpb, C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
+| output_inductors | out_a out_b common vcc gnd | coupled coil (k 0.55), Lfeed (3.0 nH), and an Lcell (0.893 nH) with its 10 pF block at each collector, typed out by design/combiner.py |
 | inductors | | coupled coil and inductor models, Q 10 at 5 GHz |
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
 | detector | rf nbias det vcc gnd | tap, CE rectifier with RC hold, emitter follower |
@@ -53,7 +53,7 @@ The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which dr
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
 
-The core measures 499.5 by 258.7 um, as `make layout` draws it at 3fddfb6. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
+The core measures 499.5 by 266.2 um, as `make layout` draws it at 345ddcd. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
 
 ![pa_core layout](doc/pa_core_layout.png)
 
