@@ -20,6 +20,10 @@ rload  rfout   0       50
 
 xdut   rfin rfout det ena enb vcc 0  pa_analog
 
+* DET load, the input of the next stage
+cdet   det     0       10p
+rdet   det     0       100k
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -51,6 +51,10 @@ rload  rfout    0        50
 
 xdut   rfin rfout det ena enb clk rst_n test step1 step0 sample vcc vddd 0  pa_driver vlogic={vddd}
 
+* DET load, the input of the next stage
+cdet   det      0        10p
+rdet   det      0        100k
+
 * Trapezoidal steps of at most 10 ps give the DET readings of a gear run at
 * reltol 1e-4 and 5 ps within 0.2 mV, with a third of its time steps.
 .options method=trap reltol=1e-3 klu

@@ -37,6 +37,10 @@ rload  rfout    0        50
 
 xdut   rfin rfout det ena enb clk rst_n test step1 step0 sample vcc vddd 0  pa_driver vlogic={vddd}
 
+* DET load, the input of the next stage
+cdet   det      0        10p
+rdet   det      0        100k
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

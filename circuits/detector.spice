@@ -7,36 +7,42 @@
 .subckt detector rf nbias det vcc gnd
 
 * current sinks from nbias
-xmfol  det    nbias  gnd   gnd sg13_hv_nmos w=4u   l=2u ng=2     ; 20 uA follower sink
-xmsh   nshift nbias  gnd   gnd sg13_hv_nmos w=8.5u l=2u ng=4     ; 44 uA, sets the level shift
+xmfol  det    nbias  gnd   gnd sg13_hv_nmos w=12u   l=2u ng=6    ; 60 uA, slews 10 pF on DET at 6 V/us
+xmsh   nshift nbias  gnd   gnd sg13_hv_nmos w=9.75u l=2u ng=4    ; 50 uA, sets the level shift
 
 * bias diode, replica of the rectifier
-xrbias vcc    vbias  gnd   rppd w=0.5u l=165u                    ; 86 kohm, 8 uA
+* rhigh falls with temperature, so the rectifier current rises with it and
+* makes up the conversion gain that the larger Vt takes away at hot.
+xrbias vcc    vbias  gnd   rhigh w=0.5u l=45u                    ; 146 kohm, 4.6 uA at tt
 xqb    vbias  vbias  eb    gnd npn13G2 Nx=1
-xreb   eb     gnd    gnd   rppd w=1u l=23.4u
+xreb   eb     gnd    gnd   rhigh w=1.5u l=1.7u
 xcb    vbias  gnd    cap_cmim w=15u l=15u
 xrbb   vbias  base   gnd   rhigh w=0.5u l=10u                    ; isolates the tap from the replica
 
-* tap and rectifier
-xctap  rf     base   cap_cmim w=14u l=14u                        ; 300 fF, under 0.01 dB at 5 GHz
+* tap divider and rectifier
+* The base takes 0.48 of RFOUT, so the reverse VEB stays under 0.8 V up to
+* 2.0 V peak at RFOUT (the emitter holds near the peak, the base swings down).
+xctap  rf     base   cap_cmim w=8u l=8u                          ; 97 fF
+xcsh   base   gnd    cap_cmim w=7.5u l=7.5u                      ; 86 fF, with the base's own 20 fF
 xq1    col    base   e1    gnd npn13G2 Nx=1
-xre1   e1     gnd    gnd   rppd w=1u l=23.4u                     ; 6.1 kohm
-xce    e1     gnd    cap_cmim w=25.8u l=25.8u                    ; 1 pF, holds the emitter near the peak
+xre1   e1     gnd    gnd   rhigh w=1.5u l=1.7u                   ; 1.7 kohm, light degeneration for gain
+xce    e1     gnd    cap_cmim w=4.2u l=4.2u                      ; 27 fF, a larger one raises the reverse VEB
 
 * load and hold
-xrcp   vcc    cmid   gnd   rppd w=1u l=28.6u
-xrcs   cmid   col    gnd   rsil w=0.5u l=535u                    ; half rsil, so the gain rises with temperature as Vt does
-xch    col    gnd    cap_cmim w=31.6u l=31.6u                    ; 1.5 pF, 22 ns hold, to ground because VCC carries the output ripple
+xrcp   vcc    cmid   gnd   rppd w=1u l=27u                       ; 7.0 kohm
+xrcs   cmid   col    gnd   rsil w=0.5u l=1730u                   ; 23.3 kohm of rsil, so the gain rises with temperature
+xch    col    gnd    cap_cmim w=9u l=9u                          ; 0.12 pF, with the rsil's own capacitance 8 to 11 ns
 
 * level shift
-* xq3 draws (VCC - Vbe)/Rsh less the xmsh current from the load, which
-* cancels VCC and Vbe in the follower output. It is off at ss_cold.
-xrsh   vcc    nshift gnd   rppd w=1u l=56u
-xq4    nshift nshift gnd   gnd npn13G2 Nx=1
+* xq3 draws half of (VCC - Vbe)/Rsh less the xmsh current from the load, which
+* cancels VCC in the follower output. It is off at ss_cold.
+xrsh   vcc    nsm    gnd   rppd w=1u l=39u
+xrsh2  nsm    nshift gnd   rsil w=0.5u l=370u                    ; Rsh 15.1 kohm, half the load and of its make
+xq4    nshift nshift gnd   gnd npn13G2 Nx=2
 xq3    col    nshift gnd   gnd npn13G2 Nx=1
 
 * buffer
-xq2    vcc    col    det   gnd npn13G2 Nx=2
+xq2    vcc    col    det   gnd npn13G2 Nx=8                      ; large, for a low Vbe at ss_cold
 
 * wire loads
 xcw1   base   gnd    cparasitic c=15f

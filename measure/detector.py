@@ -11,8 +11,9 @@ from .spicedata import column, read_table
 
 F0      = 5e9
 PERIODS = 5
-AVERAGE = 20e-9
+AVERAGE = 10e-9
 STATES  = ("a", "b", "both")
+STEP_DB = 2.0
 
 
 def levels(path):
@@ -37,11 +38,12 @@ def measure(folder):
         if len(pout) < 4:
             raise MeasureError(f"{path.name}: {len(pout)} levels found")
 
-        grid, values, slopes = detector_steps(pout, volts)
+        grid, values, slopes = detector_steps(pout, volts, step=STEP_DB)
         for low, slope in zip(grid[:-1], slopes):
             figure(f"step_{state}_m{-int(round(low))}_mv_db", float(slope), 2)
         figure(f"det_{state}_at_m12dbm_v", float(values[0]))
         figure(f"det_{state}_at_m2dbm_v", float(values[-1]))
+        figure(f"least_step_{state}_mv", float(slopes.min() * STEP_DB), 1)
         figure(f"slope_{state}_mv_db", float(slopes.min()), 2)
 
 
