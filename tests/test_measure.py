@@ -362,21 +362,69 @@ def test_entry_point_fails_on_an_empty_run(tmp_path, module):
     assert " = " not in result.stdout
 
 
+def detector_record(path, falls, dwell=70e-9, tau=0.0):
+    """One state's record: 2 dB levels from -12 dBm, DET falling by each entry of falls."""
+    targets = np.arange(-12.0, -12.0 + 2.0 * (len(falls) + 1), 2.0)
+    finals = 0.45 - np.concatenate(([0.0], np.cumsum(falls)))
+    rows = []
+    previous = finals[0]
+    for index, (target, final) in enumerate(zip(targets, finals)):
+        amplitude = peak_from_dbm(target)
+        start = index * dwell
+        for t in np.linspace(start, start + dwell, int(dwell / 10e-12) + 1)[:-1]:
+            settle = np.exp(-(t - start) / tau) if tau > 0 else 0.0
+            det = final + (previous - final) * settle
+            rows.append([t, target, amplitude * np.sin(2 * np.pi * 5e9 * t), det])
+        previous = final
+    write_table(path, ["time", "v(level)", "v(rfout)", "v(det)"], rows)
+
+
 def test_detector_module_on_synthetic_runs(tmp_path, capsys):
     for state in detector.STATES:
-        rows = []
-        for index, target in enumerate(range(-13, 0, 2)):
-            amplitude = peak_from_dbm(target)
-            det = 0.45 - 0.02 * (target + 13)
-            for t in np.linspace(index * 120e-9, (index + 1) * 120e-9, 6001)[:-1]:
-                rows.append([t, target, amplitude * np.sin(2 * np.pi * 5e9 * t), det])
-        write_table(tmp_path / f"det_{state}.dat", ["time", "v(level)", "v(rfout)", "v(det)"], rows)
+        detector_record(tmp_path / f"det_{state}.dat", [0.04] * 5)
     detector.measure(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = figures_of(capsys)
     for state in detector.STATES:
-        assert float(figures[f"slope_{state}_mv_db"]) == pytest.approx(20.0, abs=0.3)
-        assert float(figures[f"det_{state}_at_m12dbm_v"]) == pytest.approx(0.43, abs=0.008)
-        assert float(figures[f"det_{state}_at_m2dbm_v"]) == pytest.approx(0.23, abs=0.008)
+        assert figures[f"slope_{state}_mv_db"] == pytest.approx(20.0, abs=0.3)
+        assert figures[f"least_step_{state}_mv"] == pytest.approx(40.0, abs=0.6)
+        assert figures[f"step_{state}_m6_mv_db"] == pytest.approx(20.0, abs=0.3)
+        assert figures[f"det_{state}_at_m12dbm_v"] == pytest.approx(0.45, abs=0.003)
+        assert figures[f"det_{state}_at_m2dbm_v"] == pytest.approx(0.25, abs=0.003)
+
+
+@pytest.mark.parametrize("weak", [0, 4])
+def test_detector_least_step_names_the_weak_step_of_each_state(tmp_path, capsys, weak):
+    # rising falls, one state with a weak step at the low or the high end
+    falls = {"a": [0.025, 0.03, 0.04, 0.05, 0.06],
+             "b": [0.025, 0.03, 0.04, 0.05, 0.06],
+             "both": [0.035, 0.04, 0.05, 0.06, 0.07]}
+    falls["b"][weak] = 0.01
+    for state, values in falls.items():
+        detector_record(tmp_path / f"det_{state}.dat", values)
+    detector.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["least_step_b_mv"] == pytest.approx(10.0, abs=1.0)
+    assert figures[f"step_b_m{12 - 2 * weak}_mv_db"] == pytest.approx(5.0, abs=0.5)
+    assert figures["least_step_a_mv"] == pytest.approx(25.0, abs=1.0)
+    assert figures["least_step_both_mv"] == pytest.approx(35.0, abs=1.0)
+    assert figures["slope_b_mv_db"] == pytest.approx(0.5 * figures["least_step_b_mv"], abs=0.05)
+
+
+def test_detector_reads_a_level_settled_in_five_time_constants(tmp_path, capsys):
+    # 11 ns hold time constant, 70 ns levels: the reading is within 1 mV of the final
+    for state in detector.STATES:
+        detector_record(tmp_path / f"det_{state}.dat", [0.1] * 5, tau=11e-9)
+    detector.measure(tmp_path)
+    figures = figures_of(capsys)
+    for state in detector.STATES:
+        assert figures[f"least_step_{state}_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_detector_refuses_a_missing_state(tmp_path):
+    for state in ("a", "both"):
+        detector_record(tmp_path / f"det_{state}.dat", [0.04] * 5)
+    with pytest.raises(MeasureError):
+        detector.measure(tmp_path)
 
 
 # ----------------------------------------------------------------------------
