@@ -31,7 +31,7 @@ xce    e1     gnd    cap_cmim w=4.2u l=4.2u                      ; 27 fF, a larg
 * load and hold
 xrcp   vcc    cmid   gnd   rppd w=1u l=27u                       ; 7.0 kohm
 xrcs   cmid   col    gnd   rsil w=0.5u l=1730u                   ; 23.3 kohm of rsil, so the gain rises with temperature
-xch    col    gnd    cap_cmim w=9u l=9u                          ; 0.12 pF, with the rsil's own capacitance 8 to 11 ns
+xch    col    gnd    cap_cmim w=9u l=9u                          ; 0.12 pF, with the rsil's own capacitance 5 to 11 ns
 
 * level shift
 * xq3 draws half of (VCC - Vbe)/Rsh less the xmsh current from the load, which
