@@ -13,7 +13,7 @@ xmsh   nshift nbias  gnd   gnd sg13_hv_nmos w=9.75u l=2u ng=4    ; 50 uA, sets t
 * bias diode, replica of the rectifier
 * rhigh falls with temperature, so the rectifier current rises with it and
 * makes up the conversion gain that the larger Vt takes away at hot.
-xrbias vcc    vbias  gnd   rhigh w=0.5u l=45u                    ; 146 kohm, 4.6 uA at tt
+xrbias vcc    vbias  gnd   rhigh w=0.5u l=45u                    ; 146 kohm, 5.3 uA at tt
 xqb    vbias  vbias  eb    gnd npn13G2 Nx=1
 xreb   eb     gnd    gnd   rhigh w=1.5u l=1.7u
 xcb    vbias  gnd    cap_cmim w=15u l=15u
@@ -34,8 +34,8 @@ xrcs   cmid   col    gnd   rsil w=0.5u l=1730u                   ; 23.3 kohm of 
 xch    col    gnd    cap_cmim w=9u l=9u                          ; 0.12 pF, with the rsil's own capacitance 5 to 11 ns
 
 * level shift
-* xq3 draws half of (VCC - Vbe)/Rsh less the xmsh current from the load, which
-* cancels VCC in the follower output. It is off at ss_cold.
+* xq3 draws from the load half of what xq4 takes, (VCC - Vbe)/Rsh less the
+* xmsh current, which cancels VCC in the follower output. It is off at ss_cold.
 xrsh   vcc    nsm    gnd   rppd w=1u l=39u
 xrsh2  nsm    nshift gnd   rsil w=0.5u l=370u                    ; Rsh 15.1 kohm, half the load and of its make
 xq4    nshift nshift gnd   gnd npn13G2 Nx=2
