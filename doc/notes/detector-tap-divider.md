@@ -65,4 +65,4 @@ The benches that read DET place 10 pF and 100 kohm on it. Their figures at 91695
 | enable settling, cells 2 % and DET 3 mV | enable_settling, tt | 155 ns (06f727a) | 109 ns |
 | enable settling, cells 2 % and DET 3 mV | enable_settling, ss_cold | 182 ns (06f727a) | 128 ns |
 
-The tap therefore costs at most about 0.04 dB of S21 at 5 GHz, and DET settles faster than before because the hold time constant fell from 22 ns to about 8 ns. At the crossing of ff transistors with wcs passives, 85 C and 1.4 V, the stand-alone deck gives DET at -2 dBm of 0.121 V against 0.108 V for the detector of 0ef04ab, so that open item is eased but not mended.
+The tap therefore costs at most about 0.04 dB of S21 at 5 GHz, and DET settles faster than before because the hold time constant fell from 22 ns to about 8 ns. At the crossing of ff transistors with wcs passives, 85 C and 1.4 V (`design/extra_runs.py crossings --only ff_wcs_hot --bench detector` at 91695de), DET at -2 dBm is 0.120 V against 0.107 V before, with a least slope of 12.62 mV/dB (25.2 mV a step) in every state, so that open item is eased but not mended.
