@@ -28,6 +28,16 @@ xq1    col    base   e1    gnd npn13G2 Nx=1
 xre1   e1     gnd    gnd   rhigh w=1.5u l=1.7u                   ; 1.7 kohm, light degeneration for gain
 xce    e1     gnd    cap_cmim w=4.2u l=4.2u                      ; 27 fF, a larger one raises the reverse VEB
 
+* saturation clamp
+* Past the detector's range the rectifier pulled its load to 0.2 V, and in
+* that deep saturation its self-heating stalled the transient at ff_cold under
+* a 2:1 VSWR. The follower holds the load node near I*R2 (0.35 to 0.45 V),
+* some 0.4 V under its lowest level inside the range, where it is off.
+xrcl1  vcc    vcl    gnd   rhigh w=0.5u l=15.4u                  ; 50 kohm, 5 uA at tt
+xrcl2  vcl    dcl    gnd   rhigh w=0.5u l=27.7u                  ; 90 kohm, sets the clamp level
+xqdcl  dcl    dcl    gnd   gnd npn13G2 Nx=1                      ; cancels the clamp's own Vbe
+xqcl   vcc    vcl    col   gnd npn13G2 Nx=1
+
 * load and hold
 xrcp   vcc    cmid   gnd   rppd w=1u l=27u                       ; 7.0 kohm
 xrcs   cmid   col    gnd   rsil w=0.5u l=1730u                   ; 23.3 kohm of rsil, so the gain rises with temperature
@@ -51,5 +61,6 @@ xcw3   vbias  gnd    cparasitic c=5f
 xcw4   nshift gnd    cparasitic c=5f
 xcw5   e1     gnd    cparasitic c=5f
 xcw6   det    gnd    cparasitic c=10f
+xcw7   vcl    gnd    cparasitic c=5f
 
 .ends detector
