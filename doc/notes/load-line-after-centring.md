@@ -1,4 +1,4 @@
-# Collector swing after the output network was centred
+# Collector swing after the output network was centred (superseded at 2cc9b1f)
 
 With Lfeed and C1 resonating at 6.3 GHz, each cell sees a larger load at 5 GHz than the 50 ohm of the absorbed design, so the gain rose by about 4 dB and the collector swings further for the same output power. P1dB rose as well, but the CB device now reaches saturation at the trough of the level nearest compression, and the peak collector voltage at 1.6 V and the highest drive rose from about 3.1 V to between 3.7 and 4.6 V. The table below gives the p1db bench at each corner (30 ns levels, circuits at 75bea71, benches at cc7d9d7).
 

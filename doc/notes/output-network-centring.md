@@ -1,4 +1,4 @@
-# Output network centred above the feed resonance
+# Output network centred above the feed resonance (superseded at 2cc9b1f)
 
 With supply_bypass in place and C1 absorbing a 3 nH Lfeed at 5 GHz, S21 at tt still peaked at 2.14 GHz at 22.2 dB and fell 1.04 dB across 4.5 to 5.5 GHz (sparam, tt, circuits at 75bea71, benches at cc7d9d7). The cells drive the combiner as current sources, so the output power follows the real part of the load at each cell port, which is largest where Lfeed and C1 resonate, near 3 GHz in that design, and the cells' own gain falls with frequency on top of that. Smaller Lfeed values with the same absorption moved the peak only to 3.9 GHz and made the in-band slope worse (2.7 dB at 0.8 nH), and retuning Lin and Csh changed the slope by less than 0.05 dB. Lfeed is now 1.5 nH and C1 resonates with it at 6.3 GHz, so the load rises through the band and offsets the cells' roll-off. S21 at tt peaks at 4.99 GHz with 0.11 dB of flatness and 22.59 dB at 5 GHz, and the peak stays between 4.75 and 5.24 GHz over the four corners. The cell-side ports are no longer matched to 50 ohm in even mode, which costs isolation between them (12.37 dB at tt and 11.28 dB at ss_cold on the isolation bench, circuits at 75bea71, benches at cc7d9d7).
 
