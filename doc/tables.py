@@ -27,9 +27,17 @@ ROWS = (
     ("mu_a",               "least mu, 0.1 to 20 GHz, path A",                     "above 1",       "extracted", "sparam",          4),
     ("mu_b",               "least mu, 0.1 to 20 GHz, path B",                     "above 1",       "extracted", "sparam",          4),
     ("mu_both",            "least mu, 0.1 to 20 GHz, both paths",                 "above 1",       "extracted", "sparam",          4),
+    ("mu_active_both",     "least mu, 1 to 20 GHz, both paths",                   "reported",      "extracted", "sparam",          4),
+    ("collector_load_5g",  "collector load at 5 GHz, real part (ohm)",            "reported",      "extracted", "sparam",          1),
+    ("collector_load_10g", "collector load at 10 GHz, magnitude (ohm)",           "reported",      "extracted", "sparam",          1),
+    ("stack_ce_5dbm",      "trough VCE of the CE device at 5 dBm output (V)",     "at least 0.30", "extracted", "p1db",            3),
+    ("stack_cb_5dbm",      "trough VCE of the CB device at 5 dBm output (V)",     "at least 0.35", "extracted", "p1db",            3),
+    ("collector_hd2_5dbm", "second harmonic at the collector, 5 dBm out (dBc)",   "reported",      "extracted", "p1db",            1),
     ("det_slope_a",        "detector slope, -12 to -2 dBm, path A (mV/dB)",       "at least 10",   "extracted", "detector",        2),
     ("det_slope_b",        "detector slope, -12 to -2 dBm, path B (mV/dB)",       "at least 10",   "extracted", "detector",        2),
     ("det_slope_both",     "detector slope, -12 to -2 dBm, both paths (mV/dB)",   "at least 10",   "extracted", "detector",        2),
+    ("det_step_both",      "least 2 dB step of DET, both paths (mV)",             "reported",      "extracted", "detector",        1),
+    ("det_load_drop",      "quiescent drop on the rectifier's load (V)",          "reported",      "extracted", "detector",        3),
     ("det_offset",         "DET with both paths off, untrimmed (V)",              "reported",      "extracted", "dcpower",         3),
     ("dc_power",           "VCC power, both paths on, no RF (mW)",                "at most 60",    "extracted", "dcpower",         2),
     ("function",           "gain of the whole IP, -20 dBm tone (dB)",             "at least 10",   "extracted", "top",             2),
@@ -47,6 +55,9 @@ ROWS = (
     ("vcc_peak_impedance", "on-chip VCC impedance peak, 0.1 to 20 GHz (ohm)",     "at most 10",    "extracted", "supply",          2),
     ("vc_peak_a",          "CB peak collector voltage at 1.6 V, cell A (V)",      "reported",      "extracted", "p1db",            2),
     ("vc_peak_b",          "CB peak collector voltage at 1.6 V, cell B (V)",      "reported",      "extracted", "p1db",            2),
+    ("rugged_vce_cb_a",    "CB peak VCE at the rugged drive, 1.6 V, cell A (V)",  "at most 3.4",   "extracted", "rugged",          2),
+    ("rugged_vce_cb_b",    "CB peak VCE at the rugged drive, 1.6 V, cell B (V)",  "at most 3.4",   "extracted", "rugged",          2),
+    ("rugged_veb_rev",     "rectifier reverse VEB at the rugged drive, 1.6 V (V)", "at most 0.8",  "extracted", "rugged",          2),
 )
 
 # mismatch row, words, digits
