@@ -187,7 +187,11 @@ def crossings(names, benches, jobs=1):
 RUGGED_CORNERS = ("ss_cold", "ss_hot")
 RUGGED_AT      = "vdd=1.6"
 RUGGED_RECORD  = ROOT / "doc" / "records" / "rugged_slow.md"
-STOP_LINE      = re.compile(r"Timestep too small.*|The temperature limiting function received NaN.*")
+STOP_LINE      = re.compile(r"Timestep too small.*")
+
+# ngspice prints this once when a self-heating iteration goes astray and then
+# cuts the step; the run may still reach its end, which the measurement checks.
+WARNING_LINE   = re.compile(r"The temperature limiting function received NaN.*")
 
 
 def commit():
@@ -206,7 +210,7 @@ def rugged_reduction(folder):
     """
     runs = list(folder.glob("spec/rugged/*"))
     if len(runs) != 1:
-        return {}, [f"{len(runs)} run folders under {folder}/spec/rugged"]
+        return {}, [f"{len(runs)} run folders under {folder}/spec/rugged"], []
     environment = dict(os.environ, SIGNOFF_DIR=str(runs[0]))
     result = subprocess.run([sys.executable, "-m", "measure.rugged"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
@@ -215,10 +219,15 @@ def rugged_reduction(folder):
         name, _, value = line.partition(" = ")
         figures[name.strip()] = value.strip()
     faults = [line for line in result.stderr.splitlines() if line.strip()]
+    if result.returncode != 0 and not faults:
+        faults.append(f"the rugged measurement exited with {result.returncode}")
+    warnings = []
     log = runs[0] / "run.log"
     if log.is_file():
-        faults += sorted(set(STOP_LINE.findall(log.read_text(errors="replace"))))
-    return figures, faults
+        text = log.read_text(errors="replace")
+        faults += sorted(set(STOP_LINE.findall(text)))
+        warnings += sorted(set(WARNING_LINE.findall(text)))
+    return figures, faults, warnings
 
 
 def rugged_slow(corners, jobs=2):
@@ -229,8 +238,9 @@ def rugged_slow(corners, jobs=2):
         log = folder / f"rugged_{corner}.log"
         figures, verdicts, failed, cpu = simulate(config, "rugged", corner, log, at=RUGGED_AT)
         out = folder / "runs" / f"rugged_{corner}_{RUGGED_AT.replace('=', '_')}"
-        reread, faults = rugged_reduction(out)
-        return figures or reread, verdicts, failed or bool(faults), cpu, faults
+        reread, faults, warnings = rugged_reduction(out)
+        # signoff's summary line shortens a long list, so the reread is whole
+        return reread or figures, verdicts, failed or bool(faults), cpu, faults, warnings
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(run, corners))
@@ -252,16 +262,23 @@ def rugged_slow(corners, jobs=2):
     ]
     for name in names:
         lines.append(f"| {name} | " + " | ".join(figures.get(name, "") for figures, *_ in results) + " |")
-    lines.append("| CPU minutes | " + " | ".join(f"{cpu:.1f}" for _, _, _, cpu, _ in results) + " |")
+    lines.append("| CPU minutes | " + " | ".join(f"{cpu:.1f}" for _, _, _, cpu, _, _ in results) + " |")
     lines += ["", "## Failures", ""]
     status = 0
-    for corner, (_, verdicts, failed, _, faults) in zip(corners, results):
+    for corner, (_, verdicts, failed, _, faults, _) in zip(corners, results):
         status |= failed
         missed = [line for line in verdicts if not HELD.match(line)]
         if not failed and not missed:
             lines.append(f"- {corner}: none.")
         for line in faults + missed:
             lines.append(f"- {corner}: {line}")
+    lines += ["", "## Warnings", ""]
+    for corner, (_, _, failed, _, _, warnings) in zip(corners, results):
+        if not warnings:
+            lines.append(f"- {corner}: none.")
+        after = "" if failed else " The run went on to the end of every load."
+        for line in warnings:
+            lines.append(f"- {corner}: {line}{after}")
     RUGGED_RECORD.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return status

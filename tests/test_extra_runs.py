@@ -65,8 +65,8 @@ def test_rugged_slow_target_runs_the_slow_corners_at_1v6():
 
 
 def test_rugged_reduction_reports_a_missing_run(tmp_path):
-    figures, faults = extra_runs.rugged_reduction(tmp_path)
-    assert figures == {} and faults
+    figures, faults, warnings = extra_runs.rugged_reduction(tmp_path)
+    assert figures == {} and faults and warnings == []
 
 
 def test_verdicts_that_hold():
@@ -74,3 +74,14 @@ def test_verdicts_that_hold():
     assert extra_runs.HELD.match("row det_offset, measured on the schematic: 0.49 V (no limit) at tt")
     assert not extra_runs.HELD.match("row rugged_vce_cb_a, not measured: 1 of 1 runs gave no value")
     assert not extra_runs.HELD.match("row p1db, missed on the schematic: 4.1 dBm (at least 5) at ss_hot")
+
+
+def test_rugged_reduction_parts_stops_from_warnings(tmp_path):
+    run = tmp_path / "spec" / "rugged" / "tt_vdd_1.6"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("The temperature limiting function received NaN.\n"
+                                 "doAnalyses: TRAN:  Timestep too small; time = 2e-08\n")
+    _, faults, warnings = extra_runs.rugged_reduction(tmp_path)
+    assert any("Timestep too small" in line for line in faults)
+    assert not any("NaN" in line for line in faults)
+    assert warnings == ["The temperature limiting function received NaN."]
