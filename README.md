@@ -99,4 +99,4 @@ Records too long for CI run from make, in build/extra. `make p1db-long` reruns t
 
 ## 4. Open items
 
-signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. Four design items stay open with their figures: the trough VCE at the top of the P1dB sweep lies under the stack budget's floors, the peak collector voltage at 1.6 V reaches 3.66 to 4.36 V since the output network was centred, k = 0.30 gives 0.30 dB less isolation than the coupling rule's 11 dB aim, and DET at -2 dBm output is 0.107 V at one crossing. One item is the sign-off tool's, with the project's own test in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
+signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.133 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and the drawn core's wiring findings of the design review (T3 to T6) wait for the core's next revision. One item is the sign-off tool's, with the project's own test in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.

@@ -188,13 +188,16 @@ The core measures 499.5 by 258.7 um, as `make layout` draws it at commit 3fddfb6
 
 ## 8. Open items
 
-The items below stay open, each with its figure. None of them is a row of the specification that is missed, and signoff/pending lists them with their reasons.
+The items below stay open, each with its figure, and signoff/pending lists them with their reasons. One of them, the frequency of the gain peak, is a project row that the slow corners miss. None is a row of the specification.
 
 | item | figure | state |
 |---|---|---|
-| trough VCE at the sweep level nearest compression | CE 0.197 to 0.383 V, CB 0.090 to 0.126 V | under the stack budget's floors of 0.30 V (CE) and 0.35 V (CB), which assumed a 50 ohm load line, while P1dB keeps more than 3 dB over its limit |
-| peak collector voltage at 1.6 V and the highest drive | 3.66 to 4.36 V | beyond the npn13G2 model's fitted VCE range, reported only |
-| isolation at k = 0.30 | 10.70 dB at ss_hot | 0.30 dB under the 11 dB that the coupling rule aims at, 0.70 dB over the row |
-| DET at -2 dBm output, ff transistors with wcs passives at 85 C and 1.4 V | 0.107 V | inside the 0.1 to 0.55 V range of DET, under the 0.15 V of the detector budget |
+| frequency of the largest S21, 0.1 to 20 GHz | 4.467 GHz at ss_cold and ss_hot | the gain is flat within about 0.8 dB from 4.3 to 6.5 GHz, and at the slow corners its top lies just under the band, while the flatness row holds (doc/notes/gain-peak-at-band-edge.md) |
+| least 2 dB step of DET | 23.1 mV at ss_hot, 23.7 mV at ss_cold | under the detector budget's 25 mV, with the slope rows held at 11.5 mV/dB or more |
+| DET at -2 dBm output | 0.133 V at ff_cold, 0.120 V at the crossing of ff transistors with wcs passives, 85 C and 1.4 V | inside the 0.1 to 0.55 V range of DET, under the 0.15 V of the detector budget |
+| rugged drive past the input P1dB | 2.5 to 3.7 dB | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
+| DC blocks of the Lcell resonators | 2 x 10 pF | cap_cmim beside the inductor models, not drawn and simulated without wire loads |
+| drawn core's wiring | | Kelvin returns of the Qref devices, straps and pins sized from the kit's current limits, the drawn leads' inductance and Qref of several instances are not drawn yet (design review, findings T3 to T6) |
+| pa_ctrl's layout density | 15 density rules | KLayout's minimal deck on the flow's GDS reports only the density rules of active, poly, Metal1 to Metal5 and TopMetal, which a block of 1185 um2 in a 140 um die cannot meet without fill; the flow_drc row counts routing violations only |
 
-The model's limits are given in section 6. The drawn core is the only layout, and bias_ref, the detector and supply_bypass are simulated as schematics.
+The model's limits are given in section 6. The drawn core is the only drawn analog layout, and bias_ref, the detector and supply_bypass are simulated as schematics. The CB devices swing to about 2.3 V of VCE at the rugged drive, past the 1.6 V up to which the npn13G2 model is fitted, although well inside BVCBO.

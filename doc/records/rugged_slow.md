@@ -1,53 +1,59 @@
 # Rugged drive at the slow corners
 
-The rugged bench ran at ss_cold and ss_hot with VCC at 1.6 V (`make rugged-slow`, commit e7c3ca6, on the extracted core). A load whose transient stopped has no figure, and its stop is listed below the table.
+The rugged bench ran at ss_cold and ss_hot with VCC at 1.6 V (`make rugged-slow`, commit 958ffee, on the extracted core). A load whose transient stopped has no figure, and its stop is listed below the table.
 
 The figures of each run are given in the next table.
 
 | figure | ss_cold | ss_hot |
 |---|---|---|
-| p1db_dbm | 9.4356 |  |
-| p1db_in_dbm | -12.2255 |  |
-| gain_ss_db | 22.6611 |  |
-| margin_db | 9.2255 |  |
-| vce_cb_a_z50_v | 3.2449 |  |
-| vce_cb_a_z50_settled_v | 3.2116 |  |
-| vce_cb_b_z50_v | 3.2426 |  |
-| vce_cb_b_z50_settled_v | 3.2093 |  |
-| veb_rev_z50_v | 1.3653 |  |
-| veb_rev_z50_settled_v | 1.3653 |  |
-| vce_cb_a_p0_v | 3.7608 | 3.5530 |
-| vce_cb_a_p0_settled_v | 3.6168 | 3.1372 |
-| vce_cb_b_p0_v | 3.7585 | 3.5512 |
-| vce_cb_b_p0_settled_v | 3.6153 | 3.1356 |
-| veb_rev_p0_v | 1.6892 | 1.6341 |
-| veb_rev_p0_settled_v | 1.6892 | 1.5336 |
-| vce_cb_a_p90_v | 3.2071 | 3.0332 |
-| vce_cb_a_p90_settled_v | 3.0440 | 2.8179 |
-| vce_cb_b_p90_v | 3.2056 | 3.0319 |
-| vce_cb_b_p90_settled_v | 3.0432 | 2.8178 |
-| veb_rev_p90_v | 1.5946 | 1.5630 |
-| veb_rev_p90_settled_v | 1.5946 | 1.5630 |
-| vce_cb_a_p180_v |  | 2.8506 |
-| vce_cb_a_p180_settled_v |  | 2.7830 |
-| vce_cb_b_p180_v |  | 2.8479 |
-| vce_cb_b_p180_settled_v |  | 2.7803 |
-| veb_rev_p180_v |  | 0.8996 |
-| veb_rev_p180_settled_v |  | 0.8996 |
-| vce_cb_a_p270_v |  | 3.5497 |
-| vce_cb_a_p270_settled_v |  | 3.3020 |
-| vce_cb_b_p270_v |  | 3.5469 |
-| vce_cb_b_p270_settled_v |  | 3.2993 |
-| veb_rev_p270_v |  | 1.3790 |
-| veb_rev_p270_settled_v |  | 1.3008 |
-| CPU minutes | 9.0 | 6.2 |
+| p1db_dbm | 8.8511 | 8.9732 |
+| p1db_in_dbm | -6.4903 | -5.4985 |
+| gain_ss_db | 16.3414 | 15.4717 |
+| margin_db | 3.4903 | 2.4985 |
+| vce_cb_a_z50_v | 1.6525 | 1.4988 |
+| vce_cb_a_z50_settled_v | 1.6219 | 1.4731 |
+| vce_cb_b_z50_v | 1.6508 | 1.4971 |
+| vce_cb_b_z50_settled_v | 1.6203 | 1.4714 |
+| veb_rev_z50_v | -0.0954 | -0.0395 |
+| veb_rev_z50_settled_v | -0.0954 | -0.0432 |
+| vce_cb_a_p0_v | 1.5395 | 1.4251 |
+| vce_cb_a_p0_settled_v | 1.4816 | 1.3807 |
+| vce_cb_b_p0_v | 1.5381 | 1.4255 |
+| vce_cb_b_p0_settled_v | 1.4817 | 1.3812 |
+| veb_rev_p0_v | 0.0812 | 0.1045 |
+| veb_rev_p0_settled_v | 0.0812 | 0.0900 |
+| vce_cb_a_p90_v | 1.4308 | 1.3044 |
+| vce_cb_a_p90_settled_v | 1.3630 | 1.2175 |
+| vce_cb_b_p90_v | 1.4293 | 1.3030 |
+| vce_cb_b_p90_settled_v | 1.3615 | 1.2160 |
+| veb_rev_p90_v | -0.1284 | -0.0553 |
+| veb_rev_p90_settled_v | -0.1707 | -0.1047 |
+| vce_cb_a_p180_v | 1.8662 | 1.7042 |
+| vce_cb_a_p180_settled_v | 1.8007 | 1.6506 |
+| vce_cb_b_p180_v | 1.8642 | 1.7022 |
+| vce_cb_b_p180_settled_v | 1.7987 | 1.6486 |
+| veb_rev_p180_v | -0.2892 | -0.2017 |
+| veb_rev_p180_settled_v | -0.3008 | -0.2170 |
+| vce_cb_a_p270_v | 1.9428 | 1.8062 |
+| vce_cb_a_p270_settled_v | 1.8785 | 1.7652 |
+| vce_cb_b_p270_v | 1.9411 | 1.8051 |
+| vce_cb_b_p270_settled_v | 1.8768 | 1.7640 |
+| veb_rev_p270_v | 0.0041 | 0.0388 |
+| veb_rev_p270_settled_v | 0.0041 | 0.0388 |
+| vce_cb_a_peak_v | 1.9428 | 1.8062 |
+| vce_cb_a_settled_peak_v | 1.8785 | 1.7652 |
+| vce_cb_b_peak_v | 1.9411 | 1.8051 |
+| vce_cb_b_settled_peak_v | 1.8768 | 1.7640 |
+| veb_rev_peak_v | 0.0812 | 0.1045 |
+| veb_rev_settled_peak_v | 0.0812 | 0.0900 |
+| CPU minutes | 5.9 | 5.0 |
 
 ## Failures
 
-- ss_cold: measurement failed: p180: rugged_load3.dat: the record ends at 23.603 ns of 50 ns, at -3.00 dBm; p270: rugged_load4.dat: the record ends at 40.353 ns of 50 ns, at -3.00 dBm
-- ss_cold: The temperature limiting function received NaN.
-- ss_cold: Timestep too small; time = 2.36027e-08, timestep = 6.25e-24: trouble with xdut.xdet.xq1:npn13g2_nx_vbic-instance q.xdut.xdet.xq1.qnpn13g2
-- ss_cold: Timestep too small; time = 4.03527e-08, timestep = 6.25e-24: trouble with xdut.xcore.x132:npn13g2_nx_vbic-instance q.xdut.xcore.x132.qnpn13g2
-- ss_hot: measurement failed: z50: rugged_load0.dat: the record ends at 140.125 ns of 210 ns, at -7.00 dBm
-- ss_hot: The temperature limiting function received NaN.
-- ss_hot: Timestep too small; time = 1.40125e-07, timestep = 6.25e-24: trouble with xdut.xcore.x129:npn13g2_nx_vbic-instance q.xdut.xcore.x129.qnpn13g2
+- ss_cold: none.
+- ss_hot: none.
+
+## Warnings
+
+- ss_cold: The temperature limiting function received NaN. The run went on to the end of every load.
+- ss_hot: The temperature limiting function received NaN. The run went on to the end of every load.
