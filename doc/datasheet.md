@@ -194,7 +194,8 @@ The items below stay open, each with its figure, and signoff/pending lists them 
 |---|---|---|
 | frequency of the largest S21, 0.1 to 20 GHz | 4.467 GHz at ss_cold and ss_hot | the gain is flat within about 0.8 dB from 4.3 to 6.5 GHz, and at the slow corners its top lies just under the band, while the flatness row holds (doc/notes/gain-peak-at-band-edge.md) |
 | least 2 dB step of DET | 23.1 mV at ss_hot, 23.7 mV at ss_cold | under the detector budget's 25 mV, with the slope rows held at 11.5 mV/dB or more |
-| DET at -2 dBm output | 0.133 V at ff_cold, 0.120 V at the crossing of ff transistors with wcs passives, 85 C and 1.4 V | inside the 0.1 to 0.55 V range of DET, under the 0.15 V of the detector budget |
+| DET at -2 dBm output | 0.133 V at ff_cold, 0.119 V and 0.094 V at the crossings of ff transistors at 85 C and 1.4 V with wcs and bcs passives | under the 0.15 V of the detector budget, and at the bcs crossing under the 0.1 V floor of the DET range |
+| cell current at the crossing of ss transistors with bcs passives, -40 C and 1.6 V | 16.46 mA with no RF, 16.52 mA under the tester's tone | at the 16.5 mA top of the cell window, so the enable_settling bench refuses that crossing |
 | rugged drive past the input P1dB | 2.5 to 3.7 dB | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
 | DC blocks of the Lcell resonators | 2 x 10 pF | cap_cmim beside the inductor models, not drawn and simulated without wire loads |
 | drawn core's wiring | | Kelvin returns of the Qref devices, straps and pins sized from the kit's current limits, the drawn leads' inductance and Qref of several instances are not drawn yet (design review, findings T3 to T6) |
