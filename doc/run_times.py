@@ -43,26 +43,34 @@ def bench_times(spec):
     return times
 
 
-def record(configs, commit):
+def record(configs, commit, cpu_minutes):
+    if not cpu_minutes > 0:
+        raise TimeError(f"the run's CPU time must be positive, got {cpu_minutes}")
+    wall = sum(sum(runs.values()) for times in configs.values() for runs in times.values()) / 60
+    if wall <= 0:
+        raise TimeError("the runs add up to no time")
+    share = cpu_minutes / wall
     lines = ["# Run time of each bench",
              "",
-             f"Typed out by doc/run_times.py from the whole sign-off run at commit {commit}. "
-             "Each ngspice run has one thread, so the time from the first to the last file of its "
-             "run folder stands for its CPU time, read on a machine whose cores were all busy with "
-             "the run's other benches. Runs with samples are the mismatch samples at tt.",
+             f"Typed out by doc/run_times.py from the whole sign-off run of .ci/run at commit {commit}. "
+             "Each ngspice run has one thread. The minutes of a run are the time from the first to the "
+             "last file of its run folder, read while the machine's cores were shared with other runs, "
+             f"so they overstate its CPU time. .ci/run measured {cpu_minutes:.1f} CPU-minutes for the "
+             f"whole run, against {wall:.1f} minutes of runs, and the CPU column shares that figure out "
+             "in proportion to the runs' minutes. That figure also holds the tests, the layout, the flow "
+             "and the planted faults, so the column is an upper estimate, not a measurement of each run. "
+             "Runs with samples are the mismatch samples at tt.",
              ""]
-    total = 0.0
     for name, times in configs.items():
         lines += [f"## {name}", "",
-                  "| bench | runs | minutes | longest run | minutes |",
-                  "|---|---|---|---|---|"]
+                  "| bench | runs | minutes of runs | CPU-minutes, estimated | longest run | its minutes |",
+                  "|---|---|---|---|---|---|"]
         for bench, runs in times.items():
             minutes = sum(runs.values()) / 60
             longest = max(runs, key=runs.get)
-            total += minutes
-            lines.append(f"| {bench} | {len(runs)} | {minutes:.1f} | {longest} | {runs[longest] / 60:.1f} |")
+            lines.append(f"| {bench} | {len(runs)} | {minutes:.1f} | {minutes * share:.1f} | "
+                         f"{longest} | {runs[longest] / 60:.1f} |")
         lines.append("")
-    lines.append(f"The runs add up to {total:.1f} minutes.")
     return "\n".join(lines) + "\n"
 
 
@@ -71,14 +79,17 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--configs", nargs="+", default=["pa_core", "pa_driver"])
     parser.add_argument("--commit", required=True, help="commit of the run")
+    parser.add_argument("--cpu-minutes", type=float, required=True,
+                        help="CPU time of the whole run, as .ci/run prints it")
     parser.add_argument("--output", type=Path, default=RECORD)
     args = parser.parse_args(argv)
     try:
         configs = {name: bench_times(args.build / name / "spec") for name in args.configs}
+        text = record(configs, args.commit, args.cpu_minutes)
     except TimeError as error:
         print(f"run_times.py: {error}", file=sys.stderr)
         return 1
-    args.output.write_text(record(configs, args.commit))
+    args.output.write_text(text)
     print(f"wrote {args.output}")
     return 0
 

@@ -37,7 +37,7 @@ The blocks are listed in the next table, one file each under circuits/ and rtl/.
 | output_inductors | out_a out_b common vcc gnd | coupled coil (k 0.55), Lfeed (3.0 nH), and an Lcell (0.893 nH) with its 10 pF block at each collector, typed out by design/combiner.py |
 | inductors | | coupled coil and inductor models, Q 10 at 5 GHz |
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
-| detector | rf nbias det vcc gnd | tap, CE rectifier with RC hold, emitter follower |
+| detector | rf nbias det vcc gnd | capacitive tap divider, CE rectifier with RC hold and saturation clamp, emitter follower |
 | supply_bypass | vcc gnd | 24 pF of cap_cmim and 48 pF behind rppd damping on the on-chip VCC |
 
 The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which drives the mirrors' enables en_a and en_b one clock after it takes them in, and STEP and SAMPLE are its outputs for the tester.
@@ -59,24 +59,29 @@ The core measures 499.5 by 266.2 um, as `make layout` draws it at 345ddcd. Half 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit 06f727a, with an empty HOME, took 28 minutes 55 seconds on 8 cores (181 minutes of CPU). It ran 259 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml and signoff/pa_driver.toml both ended SIGNOFF PASS. The same run at commit 3fddfb6, after changes to the documents alone, took 26 minutes 50 seconds (168 minutes of CPU) and ended SIGNOFF PASS for both. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below.
+One whole run of .ci/run on a clean clone at commit 958ffee, with an empty HOME, took 24 minutes 23 seconds on 8 cores and 121.7 minutes of CPU, as .ci/run printed them. It ran 346 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
-| S21 at 5 GHz, both on | at least 10 dB | 21.67 dB (ss_hot) | sparam |
-| S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.22 dB (ss_hot) | sparam |
-| output P1dB at 5 GHz | at least 5 dBm | 8.18 dBm (ss_hot) | p1db |
-| isolation, 4.5 to 5.5 GHz | at least 10 dB | 10.70 dB (ss_hot) | isolation |
-| least mu, 0.1 to 20 GHz, every enable state | above 1 | 1.0020 (ss_cold) | sparam |
-| detector slope, A, B and both | at least 10 mV/dB | 13.56 mV/dB (ss_hot) | detector |
-| DC power, both on, tt | at most 60 mW | 45.86 mW | dcpower |
-| gain of the whole IP, -20 dBm tone | at least 10 dB | 21.59 dB (ss_hot) | top |
+| S21 at 5 GHz, both on | at least 10 dB | 15.41 dB (ss_hot) | sparam |
+| S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.58 dB (ss_hot) | sparam |
+| output P1dB at 5 GHz | at least 5 dBm | 7.68 dBm (ss_cold) | p1db |
+| isolation, 4.5 to 5.5 GHz | at least 10 dB | 11.47 dB (ss_hot) | isolation |
+| least mu, 0.1 to 20 GHz, every enable state | above 1 | 1.0007 (ss_cold) | sparam |
+| least mu, 1 to 20 GHz, every enable state (reported) | | 1.0030 (every corner) | sparam |
+| detector slope, A, B and both | at least 10 mV/dB | 11.54 mV/dB (ss_hot) | detector |
+| DC power, both on, tt | at most 60 mW | 46.04 mW | dcpower |
+| gain of the whole IP, -20 dBm tone | at least 10 dB | 15.31 dB (ss_hot) | top |
 | test-mode readings out of order | 0 | 0 | testmode |
-| model gain against transistor S21 | at most 0.5 dB | 0.036 dB (ss_hot) | model |
-| HD2 at 0 dBm output (model), stretch | at most -30 dBc | -51.0 dBc (ss_hot) | model |
-| S11, 4.5 to 5.5 GHz, stretch | at most -10 dB | -13.8 dB (ss_hot) | sparam |
+| model gain against transistor S21 | at most 0.5 dB | 0.067 dB (ss_hot) | model |
+| HD2 at 0 dBm output (model), stretch | at most -30 dBc | -66.6 dBc (ss_hot) | model |
+| S11, 4.5 to 5.5 GHz, stretch | at most -10 dB | -16.5 dB (ss_hot) | sparam |
+| peak VCE of the CB devices at the rugged drive, 1.6 V, tt and ff_cold | at most 3.4 V | 2.33 V (ff_cold) | rugged |
+| peak reverse VEB of the rectifier at the rugged drive | at most 0.8 V | 0.29 V (ff_cold) | rugged |
+| trough VCE at 5 dBm output, CE and CB | at least 0.30 and 0.35 V | 0.314 V (ss_cold), 0.489 V (ss_hot) | p1db |
+| frequency of the largest S21 (project row, open) | 4.5 to 5.5 GHz | 4.467 GHz (ss_cold, ss_hot) | sparam |
 
-pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core has no DRC error and matches its schematic in LVS. The four planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row at every corner (6.10 to 13.45 dB of ripple from 4.5 to 5.5 GHz), and moves the model's gain with the S21 from which the model takes it, bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, and pa_ctrl with counters that TEST low holds fails the logic bench.
+Each collector sees 35 to 42 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode, and the peak collector voltage at 1.6 V and the sweep's highest drive is 2.36 to 2.75 V. make rugged-slow gives a peak VCE of 1.94 V and a reverse VEB of 0.10 V at ss_cold and ss_hot (doc/records/rugged_slow.md, commit 958ffee). pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core has no DRC error and matches its schematic in LVS. The four planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row (6.80 dB at tt in a scratch run at 44b5d48) and takes the model's fitted gain from 16.93 to 4.18 dB at tt (doc/notes/c3-fault-model.md), bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, and pa_ctrl with counters that TEST low holds fails the logic bench.
 
 ## 3. Use
 

@@ -21,7 +21,7 @@ The signal path is shown below.
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode design equations of the lumped Wilkinson combiner built from one delta non-inverting coupled coil with a second-harmonic trap (the 5 GHz conference paper on that combiner in 28 nm bulk CMOS, sections II and III). Each branch of the coil carries Lx + M = 3L/4 and is resonated at 10 GHz by C3, so the branch is L at 5 GHz and a trap at the second harmonic. C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. Each branch and the shunt at the common node form an L-match that brings the branch's share of the 50 ohm output down to 50 ohm at the cell, with a 3.0 nH Lfeed absorbed in C1. Each collector also carries a 1.16 pF cap_cmim shunt in the core, resonated at 5 GHz by its own 0.89 nH inductor (Lcell) through a 10 pF DC block, so each collector sees 35 to 43 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode. That load line holds the collector swing inside the npn13G2's BVCBO at 1.6 V into a 2:1 VSWR and keeps the second harmonic off the collector, at about 6 dB of gain. design/combiner.py computes every value for a coupling of k = 0.55, the largest that keeps 11 dB of isolation at the worst corner, and types out the combiner and inductor netlists. The detector taps RFOUT through a capacitive divider that puts 0.48 of the output on a degenerated common-emitter rectifier, whose reverse base-emitter voltage then stays under 0.8 V at full drive. An RC hold of 5 to 11 ns and an emitter follower follow it, so DET falls as the output power rises, and a follower clamp keeps the rectifier out of deep saturation beyond the detector's range. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
+Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode design equations of the lumped Wilkinson combiner built from one delta non-inverting coupled coil with a second-harmonic trap (the 5 GHz conference paper on that combiner in 28 nm bulk CMOS, sections II and III). Each branch of the coil carries Lx + M = 3L/4 and is resonated at 10 GHz by C3, so the branch is L at 5 GHz and a trap at the second harmonic. C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. Each branch and the shunt at the common node form an L-match that brings the branch's share of the 50 ohm output down to 50 ohm at the cell, with a 3.0 nH Lfeed absorbed in C1. Each collector also carries a 1.16 pF cap_cmim shunt in the core, resonated at 5 GHz by its own 0.89 nH inductor (Lcell) through a 10 pF DC block, so each collector sees 35 to 42 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode. That load line holds the collector swing inside the npn13G2's BVCBO at 1.6 V into a 2:1 VSWR and keeps the second harmonic off the collector, at about 6 dB of gain. design/combiner.py computes every value for a coupling of k = 0.55, the largest that keeps 11 dB of isolation at the worst corner, and types out the combiner and inductor netlists. The detector taps RFOUT through a capacitive divider that puts 0.48 of the output on a degenerated common-emitter rectifier, whose reverse base-emitter voltage then stays under 0.8 V at full drive. An RC hold of 5 to 11 ns and an emitter follower follow it, so DET falls as the output power rises, and a follower clamp keeps the rectifier out of deep saturation beyond the detector's range. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
 
 The blocks are listed in the next table. pa_core is drawn with the kit's PCells and simulated as its extracted netlist, and the coil, Lin, Lfeed and the two Lcell are lumped inductor models with a Q of 10 at 5 GHz outside the drawn core. The two 10 pF blocks of the Lcell resonators sit beside their models and are not drawn yet.
 
@@ -55,65 +55,78 @@ The pins of the IP are listed below. Logic levels are CMOS levels of VDDD.
 
 ## 3. Enable states
 
-ENA and ENB are taken in at the rising edge of CLK and drive the mirrors' enables en_a and en_b from that edge, so CLK must run for an enable change to act. A low enable stops every current of its mirror, and the cell it biases is then off. The states and their figures at tt are listed below (sparam bench for the currents and S-parameters, dcpower bench for the off-state power, commit 06f727a).
+ENA and ENB are taken in at the rising edge of CLK and drive the mirrors' enables en_a and en_b from that edge, so CLK must run for an enable change to act. A low enable stops every current of its mirror, and the cell it biases is then off. The states and their figures at tt are listed below (sparam bench for the currents and S-parameters, dcpower bench for the off-state power, whole sign-off run at commit 958ffee).
 
 | ENA | ENB | state | cell A current | cell B current | S21 at 5 GHz | S11 at 5 GHz |
 |---|---|---|---|---|---|---|
-| 0 | 0 | off | 0.1 uA | 0.1 uA | -37.1 dB | -39.6 dB |
-| 1 | 0 | A | 14.04 mA | 0.04 mA | 17.17 dB | -20.3 dB |
-| 0 | 1 | B | 0.04 mA | 14.04 mA | 17.16 dB | -20.3 dB |
-| 1 | 1 | both | 14.07 mA | 14.07 mA | 22.99 dB | -15.0 dB |
+| 0 | 0 | off | 0.01 uA | 0.01 uA | -43.3 dB | -39.5 dB |
+| 1 | 0 | A | 14.08 mA | 0.04 mA | 11.08 dB | -25.2 dB |
+| 0 | 1 | B | 0.04 mA | 14.08 mA | 11.07 dB | -25.2 dB |
+| 1 | 1 | both | 14.11 mA | 14.11 mA | 17.00 dB | -19.2 dB |
 
-With both paths off the IP draws 0.69 mW from VCC at tt, most of it in bias_ref and the detector, which stay on. With one path on, half the power of the lone cell is lost in the isolation resistor, so the gain in state A or B is about 6 dB under that of both paths. Every enable change settles the cell currents within 2 % and DET within 3 mV in less than 240 ns at every corner (enable_settling bench, section 4).
+With both paths off the IP draws 0.75 mW from VCC at tt, most of it in bias_ref and the detector, which stay on. With one path on, half the power of the lone cell is lost in the isolation resistor, so the gain in state A or B is about 6 dB under that of both paths. Every enable change settles the cell currents within 2 % and DET within 3 mV in less than 240 ns at every corner (enable_settling bench, section 4).
 
 ## 4. Electrical characteristics
 
 The limits are those of the specification, with the project's own rows for the supply, the loops, the settling and the antiphase mode. Stretch and reported rows gate nothing. Every transistor figure comes from ngspice with the kit's models at the named corner: tt is 1.5 V and 27 C, ss_cold 1.4 V and -40 C, ss_hot 1.4 V and 85 C, and ff_cold 1.6 V and -40 C, with the passives at their worst case on the slow corners and their best case on the fast one. VDDD is 1.2, 1.08, 1.08 and 1.32 V. The peak collector voltages are taken at 1.6 V at each corner.
 
 <!-- tables.py: start -->
-The table below gives every row at the four corners from the whole sign-off run at commit 06f727a. Extracted means the drawn core as extracted, with capacitance, and bias_ref, the detector, input_match, supply_bypass and the inductor models as schematics.
+The table below gives every row at the four corners from the whole sign-off run at commit 958ffee. Extracted means the drawn core as extracted, with capacitance, and bias_ref, the detector, input_match, supply_bypass and the inductor models as schematics.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | from | bench |
 |---|---|---|---|---|---|---|---|
-| S21 at 5 GHz, both paths on (dB) | at least 10 | 22.99 | 22.60 | 21.67 | 24.30 | extracted | sparam |
-| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.14 | 0.18 | 0.22 | 0.18 | extracted | sparam |
-| S21 peak frequency, both paths on (GHz) | 4.5 to 5.5 | 4.94 | 4.86 | 4.81 | 5.05 | extracted | sparam |
-| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -14.8 | -14.5 | -13.8 | -14.3 | extracted | sparam |
-| output P1dB at 5 GHz (dBm) | at least 5 | 9.24 | 9.04 | 8.18 | 9.84 | extracted | p1db |
-| isolation of the cell-side ports, 4.5 to 5.5 GHz (dB) | at least 10 | 11.78 | 10.72 | 10.70 | 11.09 | extracted | isolation |
-| least mu, 0.1 to 20 GHz, both off | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
-| least mu, 0.1 to 20 GHz, path A | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
-| least mu, 0.1 to 20 GHz, path B | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
-| least mu, 0.1 to 20 GHz, both paths | above 1 | 1.0026 | 1.0020 | 1.0025 | 1.0028 | extracted | sparam |
-| detector slope, -12 to -2 dBm, path A (mV/dB) | at least 10 | 14.05 | 14.30 | 13.56 | 14.32 | extracted | detector |
-| detector slope, -12 to -2 dBm, path B (mV/dB) | at least 10 | 14.05 | 14.41 | 13.56 | 14.32 | extracted | detector |
-| detector slope, -12 to -2 dBm, both paths (mV/dB) | at least 10 | 14.22 | 14.70 | 13.62 | 14.54 | extracted | detector |
-| DET with both paths off, untrimmed (V) | reported | 0.493 | 0.488 | 0.508 | 0.484 | extracted | dcpower |
-| VCC power, both paths on, no RF (mW) | at most 60 | 45.86 |  |  |  | extracted | dcpower |
-| gain of the whole IP, -20 dBm tone (dB) | at least 10 | 22.92 | 22.52 | 21.59 | 24.23 | extracted | top |
+| S21 at 5 GHz, both paths on (dB) | at least 10 | 17.00 | 16.32 | 15.41 | 18.52 | extracted | sparam |
+| S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.45 | 0.55 | 0.58 | 0.56 | extracted | sparam |
+| S21 peak frequency, both paths on (GHz) | 4.5 to 5.5 | 4.68 | 4.47 | 4.47 | 4.94 | extracted | sparam |
+| S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -18.3 | -17.6 | -16.5 | -18.5 | extracted | sparam |
+| output P1dB at 5 GHz (dBm) | at least 5 | 9.94 | 7.68 | 8.08 | 10.76 | extracted | p1db |
+| isolation of the cell-side ports, 4.5 to 5.5 GHz (dB) | at least 10 | 13.17 | 11.47 | 11.47 | 15.05 | extracted | isolation |
+| least mu, 0.1 to 20 GHz, both off | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0009 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, path A | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0008 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, path B | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0008 | extracted | sparam |
+| least mu, 0.1 to 20 GHz, both paths | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0008 | extracted | sparam |
+| least mu, 1 to 20 GHz, both paths | reported | 1.0030 | 1.0030 | 1.0030 | 1.0031 | extracted | sparam |
+| collector load at 5 GHz, real part (ohm) | reported | 38.3 | 34.8 | 34.7 | 41.7 | extracted | sparam |
+| collector load at 10 GHz, magnitude (ohm) | reported | 15.2 | 13.5 | 13.5 | 17.5 | extracted | sparam |
+| trough VCE of the CE device at 5 dBm output (V) | at least 0.30 | 0.476 | 0.314 | 0.391 | 0.551 | extracted | p1db |
+| trough VCE of the CB device at 5 dBm output (V) | at least 0.35 | 0.494 | 0.570 | 0.489 | 0.507 | extracted | p1db |
+| second harmonic at the collector, 5 dBm out (dBc) | reported | -31.5 | -32.1 | -31.3 | -33.4 | extracted | p1db |
+| detector slope, -12 to -2 dBm, path A (mV/dB) | at least 10 | 12.96 | 11.84 | 11.55 | 13.90 | extracted | detector |
+| detector slope, -12 to -2 dBm, path B (mV/dB) | at least 10 | 12.96 | 11.84 | 11.55 | 13.90 | extracted | detector |
+| detector slope, -12 to -2 dBm, both paths (mV/dB) | at least 10 | 12.95 | 11.83 | 11.54 | 13.90 | extracted | detector |
+| least 2 dB step of DET, both paths (mV) | reported | 25.9 | 23.7 | 23.1 | 27.8 | extracted | detector |
+| quiescent drop on the rectifier's load (V) | reported | 0.232 | 0.085 | 0.195 | 0.301 | extracted | detector |
+| DET with both paths off, untrimmed (V) | reported | 0.542 | 0.510 | 0.544 | 0.498 | extracted | dcpower |
+| VCC power, both paths on, no RF (mW) | at most 60 | 46.04 |  |  |  | extracted | dcpower |
+| gain of the whole IP, -20 dBm tone (dB) | at least 10 | 16.89 | 16.21 | 15.31 | 18.43 | extracted | top |
 | test-mode readings out of order | at most 0 | 0 | 0 | 0 | 0 | extracted | testmode |
-| model gain against transistor S21 at 5 GHz (dB) | at most 0.5 | 0.032 | 0.034 | 0.036 | 0.029 | model | model |
-| HD2 at 0 dBm output (dBc), stretch | at most -30 | -60.9 | -54.3 | -51.0 | -55.8 | model | model |
-| beta-helper loop phase margin (deg) | at least 45 | 51.8 | 57.9 | 53.6 | 53.2 | extracted | bias_loop |
-| bias_ref loops, equivalent phase margin (deg) | at least 45 | 74.9 | 74.9 | 74.9 | 74.9 | extracted | ref_loops |
-| start-up settling after a 1 us supply ramp (us) | at most 2 | 0.83 | 0.96 | 0.91 | 0.80 | extracted | startup |
-| enable settling, cells 2 % and DET 3 mV (ns) | at most 240 | 155 | 182 | 188 | 125 | extracted | enable_settling |
+| model gain against transistor S21 at 5 GHz (dB) | at most 0.5 | 0.065 | 0.065 | 0.067 | 0.051 | model | model |
+| HD2 at 0 dBm output (dBc), stretch | at most -30 | -75.0 | -66.8 | -66.6 | -67.7 | model | model |
+| beta-helper loop phase margin (deg) | at least 45 | 51.7 | 57.9 | 53.6 | 53.2 | extracted | bias_loop |
+| bias_ref loops, least phase margin (deg) | at least 45 | 84.0 | 85.4 | 85.1 | 82.6 | extracted | ref_loops |
+| bias_ref constant-gm loop, largest loop gain (dB) | at most -6 | -7.47 | -7.24 | -7.61 | -7.20 | extracted | ref_loops |
+| cells inside 11.5 to 16.5 mA, both on | at least 2 | 2 | 2 | 2 | 2 | extracted | dcpower |
+| start-up settling after a 1 us supply ramp (us) | at most 2 | 0.83 | 0.96 | 0.90 | 0.80 | extracted | startup |
+| enable settling, cells 2 % and DET 3 mV (ns) | at most 240 | 111 | 128 | 139 | 97 | extracted | enable_settling |
 | antiphase swing 6.5 ns after the kick, share | at most 0.5 | 0.019 | 0.002 | 0.020 | 0.017 | extracted | antiphase |
-| on-chip VCC impedance, 4.5 to 11 GHz (ohm) | at most 2 | 1.41 | 1.30 | 1.30 | 1.54 | extracted | supply |
-| on-chip VCC impedance peak, 0.1 to 20 GHz (ohm) | at most 10 | 7.49 | 7.17 | 7.17 | 7.89 | extracted | supply |
-| CB peak collector voltage at 1.6 V, cell A (V) | reported | 4.02 | 3.86 | 3.66 | 4.36 | extracted | p1db |
-| CB peak collector voltage at 1.6 V, cell B (V) | reported | 4.02 | 3.86 | 3.66 | 4.35 | extracted | p1db |
+| on-chip VCC impedance, 4.5 to 11 GHz (ohm) | at most 2 | 1.39 | 1.29 | 1.28 | 1.52 | extracted | supply |
+| on-chip VCC impedance peak, 0.1 to 20 GHz (ohm) | at most 10 | 6.83 | 6.72 | 6.66 | 7.12 | extracted | supply |
+| CB peak collector voltage at 1.6 V, cell A (V) | reported | 2.53 | 2.40 | 2.36 | 2.75 | extracted | p1db |
+| CB peak collector voltage at 1.6 V, cell B (V) | reported | 2.53 | 2.40 | 2.36 | 2.75 | extracted | p1db |
+| CB peak VCE at the rugged drive, 1.6 V, cell A (V) | at most 3.4 | 2.06 |  |  | 2.33 | extracted | rugged |
+| CB peak VCE at the rugged drive, 1.6 V, cell B (V) | at most 3.4 | 2.06 |  |  | 2.33 | extracted | rugged |
+| rectifier reverse VEB at the rugged drive, 1.6 V (V) | at most 0.8 | 0.19 |  |  | 0.29 | extracted | rugged |
 
 The eight fixed-seed mismatch samples at tt span the ranges below.
 
 | figure | least | largest |
 |---|---|---|
-| S21 at 5 GHz (dB) | 22.65 | 23.12 |
-| VCC power, both on (mW) | 41.4 | 47.7 |
-| DET offset (V) | 0.450 | 0.496 |
-| isolation (dB) | 11.79 | 11.86 |
+| S21 at 5 GHz (dB) | 16.58 | 17.36 |
+| VCC power, both on (mW) | 41.7 | 50.9 |
+| DET offset (V) | 0.525 | 0.583 |
+| isolation (dB) | 13.15 | 13.20 |
 | antiphase swing share | 0.016 | 0.019 |
-| cell A less cell B current (%) | -17.2 | 14.5 |
+| cell A less cell B current (%) | -9.8 | 24.8 |
 
 The logic rows run once, without transistor corners.
 
@@ -128,7 +141,7 @@ The logic rows run once, without transistor corners.
 | hold slack, fast corner (ns) | at least 0 | 0.109 | routed netlist |
 <!-- tables.py: end -->
 
-The main curves at tt are shown below. Each plot names its bench and corner in its title, and `make plots` draws them with doc/plots.py from the run folders of the whole sign-off run at commit 06f727a.
+The main curves at tt are shown below. Each plot names its bench and corner in its title, and `make plots` draws them with doc/plots.py from the run folders of the whole sign-off run at commit 958ffee.
 
 ![S21 and S11 in the four enable states](sparam_tt.png)
 
@@ -145,22 +158,22 @@ With TEST high, pa_ctrl steps the paths through off, A, B and both, and repeats.
 The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET falls as the output power rises, so a working path reads under the off state, and both paths together read under either path alone. The detector has no trim, and its off-state reading (its offset) is subtracted from every other reading.
 
 1. Apply VCC and VDDD, hold RST_N low, then release it with CLK running at 50 MHz. ENA and ENB may take any level, because the test mode overrides them.
-2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -26 dBm available at tt, where S21 is 22.99 dB (sparam bench, commit 06f727a), and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
+2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -20 dBm available at tt, where S21 is 17.00 dB (sparam bench, commit 958ffee), and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
 3. Raise TEST. After the two-register synchroniser, pa_ctrl enters the off state with STEP at 0, and steps through A, B and both, 320 ns each.
 4. Read DET while SAMPLE is high in each state, and note the state from STEP. SAMPLE comes 300 ns after each enable change, and every enable change settles within 240 ns at every corner.
 5. Subtract the off reading from the readings of A, B and both, and apply the limits of the table below.
 6. Lower TEST. The counters clear, and en_a and en_b follow ENA and ENB again from the next clock edge.
 
-The pass limits of each state are given below, with the readings of the testmode bench at tt (commit 06f727a). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
+The pass limits of each state are given below, with the readings of the testmode bench at tt (commit 958ffee). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
 
 | state | STEP | pass limit | DET at tt | less the off reading |
 |---|---|---|---|---|
-| off | 0 | reference (offset, reported) | 0.4927 V | |
-| A | 1 | at least 25 mV under the off reading | 0.3822 V | -110.5 mV |
-| B | 2 | at least 25 mV under the off reading | 0.3823 V | -110.4 mV |
-| both | 3 | at least 25 mV under the lower of A and B | 0.2090 V | -283.7 mV |
+| off | 0 | reference (offset, reported) | 0.5418 V | |
+| A | 1 | at least 25 mV under the off reading | 0.4532 V | -88.5 mV |
+| B | 2 | at least 25 mV under the off reading | 0.4535 V | -88.3 mV |
+| both | 3 | at least 25 mV under the lower of A and B | 0.2348 V | -306.9 mV |
 
-Over the four corners, A and B read 104.9 to 116.9 mV under the off reading and both 277.4 to 286.3 mV under it, in the same run.
+Over the four corners, A and B read 81.4 to 95.9 mV under the off reading and both 280.5 to 306.9 mV under it, in the same run.
 
 A path that does not amplify leaves its state at the off reading and fails its own limit, and the both state then reads as the other path alone and fails its limit as well. The testmode bench runs this procedure on the whole circuit at every corner, with pa_ctrl as its routed netlist, and counts the states that break the order (order_errors).
 
@@ -182,7 +195,7 @@ To use it, compile it with `openvaf model/pa_driver.va`, load the result with `p
 
 ## 7. Layout
 
-The core measures 499.5 by 258.7 um, as `make layout` draws it at commit 3fddfb6. Half of it is drawn with klayout.db and the kit's PCells and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own common-emitter pair, so the two share temperature. In the whole sign-off run at commit 3fddfb6 (signoff/pa_core.toml), it has no DRC error and matches its schematic in LVS, and the project's own rule script (rules bench) gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line.
+The core measures 499.5 by 266.2 um, as `make layout` draws it at commit 958ffee. Half of it is drawn with klayout.db and the kit's PCells and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis, each collector shunt beside its out bar, and each mirror's reference device beside its own common-emitter pair, so the two share temperature. In the whole sign-off run at commit 958ffee (signoff/pa_core.toml), it has no DRC error and matches its schematic in LVS, and the project's own rule script (rules bench) gives 18.92 um as the largest distance from N+ active outside a well to a substrate tie (LU.b, at most 20 um) and 0.085 um as the least margin beside a wide line.
 
 ![pa_core layout](pa_core_layout.png)
 
