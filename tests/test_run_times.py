@@ -36,11 +36,18 @@ def test_benches_sum_and_longest_in_both_orders(tmp_path):
     make_run(spec / "sparam" / "tt", 0.0, 30.0)
     make_run(spec / "sparam" / "ff_cold", 0.0, 90.0)
     times = run_times.bench_times(spec)
-    text = run_times.record({"pa_driver": times}, "abc1234")
-    assert "| p1db | 2 | 6.0 | ss_hot | 4.0 |" in text
-    assert "| sparam | 2 | 2.0 | ff_cold | 1.5 |" in text
-    assert "add up to 8.0 minutes" in text
+    text = run_times.record({"pa_driver": times}, "abc1234", 4.0)
+    assert "| p1db | 2 | 6.0 | 3.0 | ss_hot | 4.0 |" in text
+    assert "| sparam | 2 | 2.0 | 1.0 | ff_cold | 1.5 |" in text
+    assert "against 8.0 minutes of runs" in text
     assert "commit abc1234" in text
+
+
+def test_cpu_time_of_zero_fails(tmp_path):
+    make_run(tmp_path / "spec" / "p1db" / "tt", 0.0, 60.0)
+    times = run_times.bench_times(tmp_path / "spec")
+    with pytest.raises(run_times.TimeError):
+        run_times.record({"pa_driver": times}, "abc1234", 0.0)
 
 
 def test_missing_folder_fails(tmp_path):
