@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
 import numpy as np
 
-from .model import environment, run_ngspice
+from .model import environment, run_ngspice, transistor_deck
 from .report import figure, main
 from .rf import MeasureError
 from .spicedata import column, read_table
 
-ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = "cells_broken.spice"
 LIVE    = 0.5
 SWEEP   = "dec 20 100 20g"
@@ -123,29 +121,9 @@ wrdata ti_{loop}.dat ti
 alter iinject_{loop} acmag=0
 """)
     injections = "\n".join(f"iinject_{loop} 0 xdut.xref.{net} dc 0 ac 0" for loop, _, net in LOOPS)
-    return f"""ref_loops run, broken-loop gain of bias_ref
-
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT / 'circuits' / 'input_match.spice'}"
-.include "{ROOT / 'circuits' / 'pa_analog.spice'}"
-
-* supply through bond wire
-vcc    vcc_pad 0       {{vdd}}
-rbond  vcc_pad vcc_b   0.2
-lbond  vcc_b   vcc     1n
-
-* enables high, as in use
-vena   ena_src 0       {{vddd}}
-rena   ena_src ena     1k
-venb   enb_src 0       {{vddd}}
-renb   enb_src enb     1k
-
-* 50 ohm terminations, no RF
+    return transistor_deck("ref_loops run, broken-loop gain of bias_ref", header, netlist, f"""
+* 50 ohm termination, no RF
 rin    rfin    0       50
-rload  rfout   0       50
-
-xdut   rfin rfout det ena enb vcc 0  pa_analog
 
 * current injection at the driven side of each break
 {injections}
@@ -160,8 +138,7 @@ let nbias = v(xdut.nbias)
 wrdata op.dat nbias
 {''.join(runs)}
 .endc
-.end
-"""
+""")
 
 
 def read_injection(path, name):
