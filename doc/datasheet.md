@@ -189,7 +189,7 @@ model/pa_driver.va is an OpenVAF Verilog-A model of the RF path between RFIN and
 | hd2_dbc | second harmonic at 0 dBm output |
 | z0 | port impedance |
 
-The model bench (`signoff sim signoff/pa_driver.toml model --corner tt`) runs the transistors on the extracted core at the corner, an AC sweep and a short power sweep at 5 GHz, fits the parameters, compiles the model with openvaf and simulates it. Its gain, taken from the small-signal part of its transient, agrees with the transistors' AC S21 within the figure given in section 4. `make model-curves` writes a parameter set for each corner to model/corners.inc, and records the model's sweeps of output power and frequency in doc/records/model_curves.md. In the run of `make model-curves` at 2bd5902, the model follows the transistors within 0.06 dB of output power over the whole power sweep, and within 0.52 dB of gain from 2.5 to 7.5 GHz. Below 2 GHz and above 8 GHz it shows too much gain, and near compression its HD2 lies 17 to 21 dB under that of the transistors, so it must not be used there.
+The model bench (`signoff sim signoff/pa_driver.toml model --corner tt`) runs the transistors on the extracted core at the corner, an AC sweep and a short power sweep at 5 GHz, fits the parameters, compiles the model with openvaf and simulates it. Its gain, taken from the small-signal part of its transient, agrees with the transistors' AC S21 within the figure given in section 4. `make model-curves` writes a parameter set for each corner to model/corners.inc, and records the model's sweeps of output power and frequency in doc/records/model_curves.md. In the run of `make model-curves` at c493bbf (the circuits of 958ffee), the model follows the transistors within 0.11 dB of output power over the whole power sweep at every corner, and within 0.1 dB of gain at 5 GHz. Its single resonator is narrower than the transistors' flat band, so its gain lies up to 1.9 dB under theirs at the band edges of 4.5 and 5.5 GHz and further off outside the band, and near compression its HD2 lies up to 8.1 dB under that of the transistors. It must therefore be used for tones near 5 GHz and away from compression.
 
 To use it, compile it with `openvaf model/pa_driver.va`, load the result with `pre_osdi` in ngspice, include model/corners.inc, and place an N-device between RFIN, RFOUT and ground with the model card of the corner.
 
