@@ -59,7 +59,7 @@ The core measures 499.5 by 266.2 um, as `make layout` draws it at 345ddcd. Half 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit 958ffee, with an empty HOME, took 24 minutes 23 seconds on 8 cores and 121.7 minutes of CPU, as .ci/run printed them. It ran 346 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
+One whole run of .ci/run on a clean clone at commit 958ffee, with an empty HOME, took 24 minutes 23 seconds on 8 cores and 121.7 minutes of CPU, as .ci/run printed them. It ran 346 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. The same run at commit 4e57e53, after changes to the documents, the records and the way ref_loops builds its deck, took 21 minutes 0 seconds and 125.7 minutes of CPU with the same verdicts. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
