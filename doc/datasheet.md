@@ -21,7 +21,7 @@ The signal path is shown below.
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode design equations of the lumped Wilkinson combiner built from one delta non-inverting coupled coil with a second-harmonic trap (the 5 GHz conference paper on that combiner in 28 nm bulk CMOS, sections II and III). Each branch of the coil carries Lx + M = 3L/4 and is resonated at 10 GHz by C3, so the branch is L at 5 GHz and a trap at the second harmonic. C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. Each branch and the shunt at the common node form an L-match that brings the branch's share of the 50 ohm output down to 50 ohm at the cell, with a 3.0 nH Lfeed absorbed in C1. Each collector also carries a 1.16 pF cap_cmim shunt in the core, resonated at 5 GHz by its own 0.89 nH inductor (Lcell) through a 10 pF DC block, so each collector sees 35 to 42 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode. That load line holds the collector swing inside the npn13G2's BVCBO at 1.6 V into a 2:1 VSWR and keeps the second harmonic off the collector, at about 6 dB of gain. design/combiner.py computes every value for a coupling of k = 0.55, the largest that keeps 11 dB of isolation at the worst corner, and types out the combiner and inductor netlists. The detector taps RFOUT through a capacitive divider that puts 0.48 of the output on a degenerated common-emitter rectifier, whose reverse base-emitter voltage then stays under 0.8 V at full drive. An RC hold of 5 to 11 ns and an emitter follower follow it, so DET falls as the output power rises, and a follower clamp keeps the rectifier out of deep saturation beyond the detector's range. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
+Each cell is a common-emitter npn13G2 under a common-base npn13G2 at about 14 mA, with rppd emitter degeneration and a cap_cmim bypass on the common-base node. The combiner follows the even- and odd-mode design equations of the lumped Wilkinson combiner built from one delta non-inverting coupled coil with a second-harmonic trap (the 5 GHz conference paper on that combiner in 28 nm bulk CMOS, sections II and III). Each branch of the coil carries Lx + M = 3L/4 and is resonated at 10 GHz by C3, so the branch is L at 5 GHz and a trap at the second harmonic. C2 between the cell-side ports holds CB plus the capacitance that resonates the coil's shunt inductance. Each branch and the shunt at the common node form an L-match that brings the branch's share of the 50 ohm output down to 50 ohm at the cell, with a 3.0 nH Lfeed absorbed in C1. Each collector also carries a 1.16 pF cap_cmim shunt in the core, resonated at 5 GHz by its own 0.89 nH inductor (Lcell) through a 10 pF DC block, so each collector sees 35 to 42 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode (sparam at the four corners, whole sign-off run at commit 958ffee). That load line holds the collector swing inside the npn13G2's BVCBO at 1.6 V into a 2:1 VSWR and keeps the second harmonic off the collector, at about 6 dB of gain. design/combiner.py computes every value for a coupling of k = 0.55, the largest that keeps 11 dB of isolation at the worst corner (isolation bench swept over k at commit 345ddcd, design/coupling_sweep.csv), and types out the combiner and inductor netlists. The detector taps RFOUT through a capacitive divider that puts 0.48 of the output on a degenerated common-emitter rectifier, whose reverse base-emitter voltage then stays under 0.8 V at full drive. An RC hold of 5 to 11 ns (stand-alone detector deck at 91695de, doc/notes/detector-tap-divider.md) and an emitter follower follow it, so DET falls as the output power rises, and a follower clamp keeps the rectifier out of deep saturation beyond the detector's range. bias_ref is a constant-gm reference with its own start-up branch and sets every bias current of the IP through one NMOS gate voltage.
 
 The blocks are listed in the next table. pa_core is drawn with the kit's PCells and simulated as its extracted netlist, and the coil, Lin, Lfeed and the two Lcell are lumped inductor models with a Q of 10 at 5 GHz outside the drawn core. The two 10 pF blocks of the Lcell resonators sit beside their models and are not drawn yet.
 
