@@ -28,7 +28,8 @@ rout   rfout    0        50
 * Loop injection
 * ----------------------------------------------------------------------------
 
-* The loop of mirror A is broken across Qref's 6 kohm base resistor, between
+* The loop of mirror A is broken across the Qref pair's 3 kohm base resistor,
+* between
 * the labelled nets bias_a and xmirra_base of the core. A current source
 * across a resistor is the Norton form of a voltage source in series with it,
 * so ivolt stands for a series source of rbase volts and the DC point is
@@ -46,16 +47,18 @@ icurr  0        xcore.bias_a      dc 0 ac 0
 set num_threads=1
 save all
 
-* Qref keeps its extracted name, xmirra_xq, which the deck must use
+* each Qref keeps its extracted name, xmirra_xq1 and xmirra_xq2, which the
+* deck must use
 op
-let idrain = @q.xcore.xmirra_xq.qnpn13g2[ic]
-if idrain < 0.3m
+let idrain = @q.xcore.xmirra_xq1.qnpn13g2[ic] + @q.xcore.xmirra_xq2.qnpn13g2[ic]
+let ibase  = @q.xcore.xmirra_xq1.qnpn13g2[ib] + @q.xcore.xmirra_xq2.qnpn13g2[ib]
+if idrain < 0.6m
   echo "Error: mirror reference current is $&idrain A, bias_ref did not start"
   quit 1
 end
 
-* base resistor at the corner, from its own drop and Qref's base current
-let rbase  = (v(xcore.bias_a) - v(xcore.xmirra.base))/@q.xcore.xmirra_xq.qnpn13g2[ib]
+* base resistor at the corner, from its own drop and the Qref base currents
+let rbase  = (v(xcore.bias_a) - v(xcore.xmirra.base))/ibase
 set rb = $&rbase
 echo "rbase_ohm = $&rbase"
 
