@@ -16,10 +16,11 @@ all: design signoff
 design:
 	$(PYTHON) design/combiner.py
 
-# drawn core from the kit's PCells
+# drawn blocks from the kit's PCells
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/supply_bypass.py
 
 # unit tests, then every sign-off configuration whole
 test: pytest signoff

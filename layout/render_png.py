@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# render_png.py   picture of the core layout for the documents
+# render_png.py   picture of a drawn block for the documents
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pya
 
+# BLOCK=supply_bypass in the environment picks another drawn block
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "pa_core.gds"
-PICTURE = ROOT / "doc" / "pa_core_layout.png"
+BLOCK = os.environ.get("BLOCK", "pa_core")
+GDS = ROOT / "build" / "gds" / f"{BLOCK}.gds"
+PICTURE = ROOT / "doc" / f"{BLOCK}_layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 WIDTH  = 1000       # pixels; the height follows the core's aspect
@@ -44,5 +46,5 @@ view.zoom_fit()
 bounds = view.cellview(0).cell.dbbox()
 height = round(WIDTH * bounds.height() / bounds.width()) + 20
 view.save_image(str(PICTURE), WIDTH, height)
-stamp(PICTURE, "Written by layout/render_png.py from build/gds/pa_core.gds")
+stamp(PICTURE, f"Written by layout/render_png.py from build/gds/{BLOCK}.gds")
 print(f"wrote {PICTURE.relative_to(ROOT)}, {PICTURE.stat().st_size // 1024} kB")
