@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices as dv
+import sizing
 from devices import box, um
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -17,21 +18,31 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 
 # The hv PMOS sources stand in one row of 100 um fingers in a vcc well on the
-# west, with well-tie columns between them. xn3 stands beside the row with
-# 80 um fingers and its own substrate-tie column. The rest of the NMOS, Qref
-# and the resistors form a column on the east, with Qref low on the east edge
-# to sit beside the cell's CE pair.
+# west, with well-tie columns between them. xp2 is drawn as two halves of 15
+# fingers, so that no P+ lies over 20 um from a tie. xn3 stands beside the row
+# with 80 um fingers and its own substrate-tie column. The rest of the NMOS,
+# the Qref pair and the resistors form a column on the east, with the Qref
+# pair low on the east edge to sit beside the cell's CE pair.
 X_ACT    = 4.3                   # west end of the PMOS actives
 Y_PMOS   = 5.0                   # PMOS active bottoms
 P_FINGER = 100.0                 # hv PMOS finger width
 TIE_GAP  = 1.5                   # active to a well-tie column
-X_XN3    = 46.8                  # xn3 active west end
+X_XN3    = 71.8                  # xn3 active west end
 Y_XN3    = 16.5
-X_EAST   = 59.5                  # west edge of the east column
+X_EAST   = 84.5                  # west edge of the east column
 WIDTH    = X_EAST + 31.0
 HEIGHT   = Y_PMOS + P_FINGER + 4.2
-Q_ORIGIN = (X_EAST + 23.5, 6.0)  # Qref's npn13G2 origin
 Y_UPPER  = 8.0                   # lift of xp4 and the pull-down over xs1
+
+# Qref pair over its emitter resistors; the resistors' ground heads face the
+# Kelvin strap that leaves on the east edge.
+Q_X      = (X_EAST + 20.6, X_EAST + 28.0)   # xq1 and xq2 npn13G2 origins
+Q_Y      = 8.5
+RE_Y     = 2.45                  # xre1 and xre2 origins, ground heads low
+KELVIN   = (1.6, 3.25)           # Metal2 and Metal3 strap to the cell's emitter ground
+XRB_X    = X_EAST + 11.0         # xrb, upright, base head low and bias head under the bias strap
+XRB_Y    = 6.2
+Q_ORIGIN = (Q_X[0], Q_Y)
 
 
 def tab_stack(cell, tab, top):
@@ -48,6 +59,8 @@ def build(layout, name="bias_mirror", labels=True):
     xe = X_EAST
     up = Y_UPPER
     probes = {}
+    taps = []
+    excludes = []
 
     # ------------------------------------------------------------------------
     # PMOS row
@@ -56,7 +69,7 @@ def build(layout, name="bias_mirror", labels=True):
     pmos = {}
     columns = []
     x = X_ACT
-    for device_name, ng in (("xp1", 2), ("xp3", 3), ("xp2", 15)):
+    for device_name, ng in (("xp1", 2), ("xp3", 3), ("xp2", 15), ("xp2b", 15)):
         pmos[device_name] = dv.mos(cell, "pmosHV", um(x), um(Y_PMOS), P_FINGER * ng, 1, ng)
         active = pmos[device_name]["active"]
         column = active.right * dv.DBU + TIE_GAP
@@ -72,13 +85,14 @@ def build(layout, name="bias_mirror", labels=True):
                    kind="ntap1", vertical=True, width=1.0)
 
     # gate tabs joined across the tie columns
-    for west, east in (("xp1", "xp3"), ("xp3", "xp2")):
+    for west, east in (("xp1", "xp3"), ("xp3", "xp2"), ("xp2", "xp2b")):
         left, right = pmos[west]["gate_right"], pmos[east]["gate_left"]
         dv.rect(cell, "Metal1", db_box(left.left, left.bottom, right.right, right.top))
 
     # well ties and the vcc source bus
     dv.tap_row(cell, um(X_ACT), um(Y_PMOS - 2.9), um(row_end - X_ACT), kind="ntap1", width=1.0)
     dv.rect(cell, "Metal1", box(X_ACT, Y_PMOS - 2.0, row_end, Y_PMOS - 1.2))
+    dv.via_stack(cell, box(X_ACT, Y_PMOS - 2.9, row_end, Y_PMOS - 1.3), "Metal1", "Metal2")
     dv.rect(cell, "Metal1", box(0.2, Y_PMOS - 1.3, X_ACT + 0.3, Y_PMOS - 0.8))
 
     top_tap = top + 2.2
@@ -96,8 +110,10 @@ def build(layout, name="bias_mirror", labels=True):
     dv.rect(cell, "Metal2", db_box(drain_bus.right - 10, drain_bus.bottom, tab.right, drain_bus.top))
     dv.via_array(cell, "Via1", db_box(tab.left, drain_bus.bottom, tab.right, drain_bus.top))
 
-    # ref riser on Metal5 east of xn3
+    # ref riser on Metal5 east of xn3, both xp2 halves on one drain bus
     bus = pmos["xp2"]["drain"]
+    dv.rect(cell, "Metal2", db_box(bus.left, bus.bottom, pmos["xp2b"]["drain"].right, bus.top))
+    bus = pmos["xp2b"]["drain"]
     dv.rect(cell, "Metal2", db_box(bus.right - 10, bus.bottom, um(xe - 2.0), bus.top))
     dv.via_stack(cell, db_box(um(xe - 3.0), bus.bottom, um(xe - 2.0), bus.top), "Metal2", "Metal5")
     dv.rect(cell, "Metal5", db_box(um(xe - 3.0), um(26.25), um(xe - 2.0), bus.top))
@@ -141,43 +157,58 @@ def build(layout, name="bias_mirror", labels=True):
     # Ground, Qref and its resistors
     # ------------------------------------------------------------------------
 
-    dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
+    bus = dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
     dv.tap_row(cell, 0, um(0.25), um(WIDTH))
-    dv.via_stack(cell, box(xe + 29.8, 0.0, WIDTH - 0.2, 64.8 + up), "Metal1", "Metal2")
+    dv.via_stack(cell, box(xe + 29.8, 13.3, WIDTH - 0.2, 64.8 + up), "Metal1", "Metal2")
+    dv.via_stack(cell, box(xe + 0.9, 0.0, xe + 2.1, 14.0), "Metal1", "Metal2")
 
     xre = dv.device(layout, "rppd", w="6u", l="1.05u")
-    dv.place(cell, xre, um(xe + 3.0), um(2.6))
-    dv.rect(cell, "Metal1", box(xe + 3.02, 1.0, xe + 8.98, 2.47))
+    npn = dv.device(layout, "npn13G2", Nx=1)
+    qy = Q_Y
+    kelvin = dv.via_stack(cell, box(Q_X[0] - 3.0, KELVIN[0], WIDTH, KELVIN[1]), "Metal2", "Metal3")
+    for index, qx in enumerate(Q_X, start=1):
+        dv.place(cell, npn, um(qx), um(qy))
+        dv.place(cell, xre, um(qx - 3.0), um(RE_Y))
 
-    qx, qy = Q_ORIGIN
-    dv.place(cell, dv.device(layout, "npn13G2", Nx=1), um(qx), um(qy))
+        # ground head down into the Kelvin strap, which touches no other ground
+        ground = box(qx - 2.98, RE_Y - 0.43, qx + 2.98, RE_Y - 0.13)
+        dv.via_stack(cell, box(qx - 2.98, KELVIN[0] + 0.15, qx + 2.98, RE_Y - 0.13), "Metal1", "Metal2")
+        taps.append((f"qref{index}_ground", "Metal1", ground, -sizing.QREF_MA, 6.0))
 
-    # emitter to xre on Metal3
-    dv.via_stack(cell, box(xe + 3.1, 3.73, xe + 8.9, 4.13), "Metal1", "Metal3")
-    dv.via_stack(cell, box(qx - 0.925, qy - 0.785, qx + 0.925, qy + 0.77), "Metal2", "Metal3")
-    dv.rect(cell, "Metal3", box(xe + 3.1, 3.73, qx + 0.925, 4.13))
-    emit = dv.rect(cell, "Metal3", box(qx - 0.925, 3.73, qx + 0.925, qy + 0.77))
-    probes["emit"] = ("Metal3", emit.center())
+        # emitter down to the resistor's upper head on Metal2
+        head = box(qx - 2.98, RE_Y + 1.18, qx + 2.98, RE_Y + 1.48)
+        dv.rect(cell, "Metal1", box(qx - 2.98, RE_Y + 1.1, qx + 2.98, RE_Y + 1.8))
+        dv.via_stack(cell, box(qx - 0.925, RE_Y + 1.1, qx + 0.925, RE_Y + 1.8), "Metal1", "Metal2")
+        emit = dv.rect(cell, "Metal2", box(qx - 0.925, RE_Y + 1.1, qx + 0.925, qy + 0.77))
+        taps.append((f"qref{index}_emitter_res", "Metal1", head, sizing.QREF_MA, 6.0))
+        taps.append((f"qref{index}_emitter", "Metal2",
+                     box(qx - 0.925, qy - 0.785, qx + 0.925, qy + 0.77), -sizing.QREF_MA, None))
+        probes[f"emit{index}"] = ("Metal2", emit.center())
 
-    # base east and up to xrb
-    xrb = dv.device(layout, "rppd", w="1u", l="22.5u")
-    dv.place(cell, xrb, um(xe + 25.0), um(11.0), rotation=90)
-    dv.rect(cell, "Metal1", box(qx + 0.9, qy - 1.26, xe + 25.6, qy - 1.02))
-    dv.rect(cell, "Metal1", box(xe + 25.0, qy - 1.26, xe + 25.6, 11.98))
-    dv.rect(cell, "Metal1", box(xe + 25.0, 11.02, xe + 25.43, 11.98))
-    probes["base"] = ("Metal1", box(xe + 25.0, 8.0, xe + 25.6, 9.0).center())
+        # base rail down to the base strap
+        dv.rect(cell, "Metal1", box(qx - 0.975, XRB_Y - 0.43, qx + 0.975, qy - 1.02))
+        excludes.append((f"xq{index}", box(qx - 3.35, qy - 3.33, qx + 3.35, qy + 3.78)))
 
-    # xrb's bias end to the riser
-    dv.via_stack(cell, box(xe + 1.0, 11.02, xe + 2.37, 11.98), "Metal1", "Metal3")
-    dv.rect(cell, "Metal3", box(xe - 1.0, 11.02, xe + 2.37, 11.98))
+    # base strap west to xrb, whose bias head sits under the bias strap
+    xrb = dv.device(layout, "rppd", w="2u", l="22.5u")
+    dv.place(cell, xrb, um(XRB_X), um(XRB_Y))
+    base = dv.rect(cell, "Metal1", box(XRB_X + 0.02, XRB_Y - 0.43, Q_X[1] + 0.975, XRB_Y - 0.13))
+    probes["base"] = ("Metal1", base.center())
+    top_head = XRB_Y + 22.5
+    dv.via_stack(cell, box(XRB_X + 0.02, top_head + 0.13, XRB_X + 1.98, 29.3), "Metal1", "Metal4")
 
-    # collector (ref) up on Metal4
-    dv.rect(cell, "Metal1", box(qx - 0.925, qy + 1.02, qx + 0.925, qy + 2.9))
+    # collectors joined, ref up on Metal4 from xq1
+    qx = Q_X[0]
+    dv.rect(cell, "Metal1", box(Q_X[0] - 0.925, qy + 1.02, Q_X[1] + 0.925, qy + 2.9))
     dv.via_stack(cell, box(qx - 0.925, qy + 1.9, qx + 0.925, qy + 2.9), "Metal1", "Metal4")
     dv.rect(cell, "Metal4", box(qx - 0.925, qy + 1.9, qx + 0.925, 27.45))
 
-    # substrate ties of the east column
-    dv.tap_row(cell, um(xe), um(13.3), um(31.0))
+    # substrate ties of the east column, parted around xrb and joined on Metal2
+    dv.tap_row(cell, um(xe), um(13.3), um(XRB_X - 0.7 - xe))
+    dv.tap_row(cell, um(XRB_X + 2.7), um(13.3), um(WIDTH - XRB_X - 2.7))
+    dv.via_stack(cell, box(XRB_X - 1.9, 13.39, XRB_X - 0.8, 13.99), "Metal1", "Metal2")
+    dv.via_stack(cell, box(XRB_X + 2.8, 13.39, XRB_X + 3.9, 13.99), "Metal1", "Metal2")
+    dv.rect(cell, "Metal2", box(XRB_X - 1.9, 13.39, XRB_X + 3.9, 13.99))
     dv.tap_row(cell, um(xe), um(14.3), um(41.0 - 14.3), vertical=True)
     dv.rect(cell, "Metal1", box(xe + 0.14, 13.39, xe + 0.64, 14.5))
     dv.rect(cell, "pSD", box(xe - 0.03, 14.0, xe + 0.81, 14.4))
@@ -202,8 +233,11 @@ def build(layout, name="bias_mirror", labels=True):
     # reference hold capacitor over the NMOS
     xcc = dv.device(layout, "cmim", w="18u", l="18u")
     dv.place(cell, xcc, um(xe + 2.1), um(13.4))
-    dv.via_stack(cell, box(qx - 0.925, 19.0, qx + 0.925, 20.8), "Metal4", "TopMetal1")
-    dv.rect(cell, "TopMetal1", box(xe + 19.0, 19.0, qx + 0.925, 20.8))
+    # The ref stack to the hold capacitor's top plate stands east of its
+    # Metal5 plate, which is ground.
+    dv.rect(cell, "Metal4", box(qx - 0.925, 19.0, xe + 23.4, 20.8))
+    dv.via_stack(cell, box(xe + 21.6, 19.0, xe + 23.4, 20.8), "Metal4", "TopMetal1")
+    dv.rect(cell, "TopMetal1", box(xe + 19.0, 19.0, xe + 23.4, 20.8))
     dv.via_stack(cell, box(xe + 5.0, 13.39, xe + 10.0, 13.99), "Metal1", "Metal5")
 
     # sw1 between xn1 and xs1
@@ -223,7 +257,7 @@ def build(layout, name="bias_mirror", labels=True):
     # prog from xn1's drain to the PMOS gates
     bus = xn1["drain"]
     dv.via_stack(cell, db_box(bus.left, bus.bottom, bus.left + um(1.5), bus.top), "Metal2", "Metal4")
-    tab = pmos["xp2"]["gate_right"]
+    tab = pmos["xp2b"]["gate_right"]
     dv.rect(cell, "Metal4", db_box(tab.left, bus.bottom, bus.left + um(1.5), bus.top))
     tab_stack(cell, tab, "Metal4")
     dv.rect(cell, "Metal4", db_box(tab.left, bus.bottom, tab.right, tab.top))
@@ -295,6 +329,14 @@ def build(layout, name="bias_mirror", labels=True):
     dv.rect(cell, "Metal4", box(xe - 1.0, 28.6, WIDTH, 29.3))
     probes["bias"] = ("Metal3", box(xe - 1.0, 36.0, xe, 37.0).center())
 
+    # DC taps of the mirror as a whole, and the kit's device metal
+    taps.append(("mirror_ground", "Metal3", bus, -sizing.MIRROR_GND_MA, None))
+    taps.append(("mirror_vcc", "Metal2", box(0.2, 40.0, 1.7, 42.0), sizing.MIRROR_VCC_MA, None))
+    for name, device in (("xp1", pmos["xp1"]), ("xp3", pmos["xp3"]), ("xp2", pmos["xp2"]),
+                         ("xp2b", pmos["xp2b"]), ("xn3", xn3), ("xn1", xn1), ("xn2", xn2),
+                         ("xs1", xs1), ("xs2", xs2), ("xp4", xp4)):
+        excludes.append((name, device["active"].enlarged(um(0.5), um(0.5))))
+
     pins = {
         "nbias": ("Metal4", box(0.0, 0.1, 2.0, 1.0)),
         "en":    ("Metal4", box(0.0, 1.5, 2.0, 2.4)),
@@ -304,7 +346,7 @@ def build(layout, name="bias_mirror", labels=True):
     }
     if labels:
         dv.label_pins(cell, pins)
-    return cell, pins, probes
+    return cell, pins, probes, {"taps": taps, "excludes": excludes}
 
 
 def db_box(x1, y1, x2, y2):

@@ -2,9 +2,15 @@
 # devices.py   layout helpers for the kit's PCells
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import sizing
 
 # Every coordinate here is in dbu (1 nm); um() converts from microns.
 DBU = 0.001
@@ -49,8 +55,9 @@ VIA_RULES = {
 
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
-# Width a metal strap needs for every ten milliamps it carries
-STRAP_UM_PER_10MA = 2.0
+# least drawn width of each metal, um
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2,
+             "Metal5": 0.2, "TopMetal1": 1.64, "TopMetal2": 2.0}
 
 
 def um(value):
@@ -188,9 +195,10 @@ def via_stack(cell, area, bottom, top):
     return area
 
 
-def strap_width(current_ma):
-    """Metal1 or Metal2 strap width in dbu for a DC current."""
-    return um(max(0.5, STRAP_UM_PER_10MA * current_ma / 10.0))
+def strap_width(current_ma, metal="Metal2"):
+    """Strap width in dbu for a DC current on one metal, on the 5 nm grid."""
+    need = max(MIN_WIDTH[metal], sizing.width_for(current_ma, metal))
+    return snap(math.ceil(round(need / DBU, 3)))
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # pa_core.py   layout of the drawn PA core
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import re
 import sys
@@ -13,9 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import devices as dv
+import sizing
+import unit_cell
 
 # A coupling sweep draws trial combiners to scratch files through these two.
 OUTPUT = Path(os.environ.get("PA_CORE_GDS", ROOT / "build" / "gds" / "pa_core.gds"))
+SIDECAR = OUTPUT.with_suffix(".dc.json")
 COMBINER = Path(os.environ.get("PA_CORE_COMBINER", ROOT / "circuits" / "combiner.spice"))
 DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
 
@@ -35,6 +39,8 @@ BUS_PITCH   = 4.5
 TRUNK       = 3.0      # Metal3 trunks in the side channels
 TRUNK_PITCH = 5.0
 PIN_ZONE    = 3.0      # beside a path, where its pins change layer
+VCAS_FEED   = (6.0, 8.0)   # each cell's vcas feed, off the axis
+VCC_PIN     = 8.0      # TopMetal2 vcc pin at the bottom edge
 
 # Capacitor slots hold 1.5 times the area of the present sizes, so a new size
 # redraws in place. A cap larger than its slot widens the slot.
@@ -161,6 +167,11 @@ def bottom_tab(canvas, cap, target, x1, x2):
 # Combiner
 # ----------------------------------------------------------------------------
 
+def lead(name, net, length, width, layer="TopMetal2"):
+    return {"name": name, "net": net, "layer": layer,
+            "length_um": round(length, 3), "width_um": round(width, 3)}
+
+
 def slot(size, reserve):
     return max(reserve, *size)
 
@@ -247,12 +258,22 @@ def draw_combiner(canvas, sizes, base):
 
     # out bars to the top edge outside the C1 halves, where the coil's ends land
     riser = span + CAP_GAP
+    landings = {}
+    leads = []
     for sign, name in ((-1, "out_a"), (1, "out_b")):
         canvas.box("TopMetal2", sign * inner, base, sign * (riser + RF_WIDTH), base + RF_WIDTH)
         canvas.box("TopMetal2", sign * riser, base, sign * (riser + RF_WIDTH), top_edge)
         ports[name] = ("TopMetal2", sign * (riser + RF_WIDTH / 2), top_edge - 1.0)
+        landings[name] = pya.DBox(sign * riser, top_edge - 2.0, sign * (riser + RF_WIDTH), top_edge)
+        leads.append(lead(f"{name}_bar", name, riser + RF_WIDTH - inner, RF_WIDTH))
+        leads.append(lead(f"{name}_riser", name, top_edge - base, RF_WIDTH))
+    for side in "ab":
+        leads.append(lead(f"common_strap_{side}", "common", top_edge - common, RF_WIDTH))
+    leads.append(lead("common_bar", "common", 2 * span, RF_WIDTH))
 
     return {
+        "landings": landings,
+        "leads": leads,
         "ports": ports,
         "bar": bar,
         "inner": inner,
@@ -300,7 +321,18 @@ def draw_divider(canvas, sizes, y):
     joint = canvas.box("Metal1", -half, y + bottom_l + 0.13, half, y_top - 0.13)
     gnd = pya.DBox(-bottom_w / 2 + 0.02, y - 0.43, bottom_w / 2 - 0.02, y - 0.13)
     vcc = pya.DBox(-top_w / 2 + 0.02, y_top + top_l + 0.13, top_w / 2 - 0.02, y_top + top_l + 0.43)
-    return {"gnd": gnd, "vcas": joint, "vcc": vcc}
+
+    # DC taps, the top resistor also carrying both cells' CB base current
+    bottom_ma = sizing.DIVIDER_MA
+    top_ma = bottom_ma + 2 * sizing.CB_BASE_MA
+    taps = [
+        ("divider_vcc", "Metal1", vcc, top_ma, top_w),
+        ("divider_vcas_top", "Metal1", pya.DBox(vcc.left, y_top - 0.43, vcc.right, y_top - 0.13), -top_ma, top_w),
+        ("divider_vcas_bottom", "Metal1", pya.DBox(gnd.left, y + bottom_l + 0.13, gnd.right, y + bottom_l + 0.43),
+         bottom_ma, bottom_w),
+        ("divider_ground", "Metal1", gnd, -bottom_ma, bottom_w),
+    ]
+    return {"gnd": gnd, "vcas": joint, "vcc": vcc, "taps": taps}
 
 
 # ----------------------------------------------------------------------------
@@ -308,13 +340,16 @@ def draw_divider(canvas, sizes, y):
 # ----------------------------------------------------------------------------
 
 def load_path(layout):
-    """The cell's path with its pins and probes, in um."""
+    """The cell's path with its pins, probes and DC taps, in um."""
     import path as path_module
-    cell, pins, probes = path_module.build(layout)
+    cell, pins, probes, dc = path_module.build(layout)
     dbu = layout.dbu
     pins = {name: (metal, area.to_dtype(dbu)) for name, (metal, area) in pins.items()}
     probes = {name: (metal, point.to_dtype(dbu)) for name, (metal, point) in probes.items()}
-    return cell, pins, probes
+    dc = {"taps": [(name, metal, area.to_dtype(dbu), current, width)
+                   for name, metal, area, current, width in dc["taps"]],
+          "excludes": [(block, name, area.to_dtype(dbu)) for block, name, area in dc["excludes"]]}
+    return cell, pins, probes, dc
 
 
 def path_transforms(cell, pins, y0):
@@ -341,6 +376,8 @@ PROBE_LABELS = {
     "emit1":       ("xcella_emit1", None),
     "base1":       ("xcella_base1", "xcellb_base1"),
     "base":        ("xmirra_base", None),
+    "qemit1":      ("xmirra_emit1", "xmirrb_emit1"),
+    "qemit2":      ("xmirra_emit2", "xmirrb_emit2"),
     "bias":        ("bias_a", "bias_b"),
 }
 
@@ -381,7 +418,8 @@ def route_side(canvas, pins, trans, sign, frame):
             raise ValueError(f"the path's {net} pin is not on its far edge")
         y1, y2 = area.bottom, area.top
         zone = (outer + sign * 0.5, outer + sign * PIN_ZONE)
-        canvas.box(layer, area.center().x, area.bottom, zone[1], area.top)
+        if net != "gnd":
+            canvas.box(layer, area.center().x, area.bottom, zone[1], area.top)
         if net in TRUNK_NETS:
             index = BUS_NETS.index(net)
             far = outer + sign * (PIN_ZONE + 1.0 + TRUNK_NETS.index(net) * TRUNK_PITCH)
@@ -398,9 +436,21 @@ def route_side(canvas, pins, trans, sign, frame):
             canvas.box("Metal4", zone[0], y1, sign * half, y2)
             ports[f"en{suffix}"] = ("Metal4", sign * (half - 0.5), (y1 + y2) / 2)
         else:
-            zone_stack(canvas, layer, "Metal5", zone[0], zone[1], y1, y2)
-            canvas.box("Metal5", zone[0], y1, sign * half, y2)
-            canvas.stack("Metal1", "Metal5", sign * half, y1, sign * (half - RING_WIDTH), y2)
+            # gnd leaves on TopMetal2 to a pin at the core's edge, and joins
+            # the ring clear of the other pins' straps
+            canvas.box(layer, near, y1, sign * half, y2)
+            frame["pins"].append(("gnd", layer, sign * half, y1, sign * (half - RING_WIDTH), y2))
+            others = [trans * pins[other][1] for other in EDGE_NETS if other != "gnd"]
+            low, high = y1, y2
+            for area in others:
+                if area.top + 1.0 > low and area.bottom - 1.0 < high:
+                    if area.center().y < (y1 + y2) / 2:
+                        low = max(low, area.top + 1.0)
+                    else:
+                        high = min(high, area.bottom - 1.0)
+            if high - low < 4.0:
+                raise ValueError("no room to join the ring to the gnd pin")
+            canvas.stack("Metal1", "TopMetal2", sign * half, low, sign * (half - RING_WIDTH), high)
 
     # vcas from the path's lower edge down to its bus
     layer, area = pins["vcas"][0], trans * pins["vcas"][1]
@@ -424,7 +474,7 @@ def main():
     canvas = Canvas(layout, top)
 
     # paths over the bias buses
-    path_cell, pins, probes = load_path(layout)
+    path_cell, pins, probes, path_dc = load_path(layout)
     bus_y = [RING_WIDTH + 2.0 + index * BUS_PITCH for index in range(len(BUS_NETS))]
     y0 = bus_y[-1] + BUS_WIDTH + 4.0
     place_a, place_b = path_transforms(path_cell, pins, y0)
@@ -441,50 +491,59 @@ def main():
     height = combiner["top"]
 
     # paths routed
-    frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]),
+    frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]), "pins": [],
              "bounds": bounds, "base": base, "trunks": {net: [] for net in BUS_NETS}}
     route_side(canvas, pins, place_a, -1, frame)
     route_side(canvas, pins, place_b, 1, frame)
     ports = frame["ports"]
 
-    # bias buses between the two side channels
+    # bias buses between the two side channels; vcas in two halves, one a cell
     for index, net in enumerate(BUS_NETS):
         west, east = frame["trunks"][net]
-        canvas.box("Metal2", min(west), bus_y[index], max(east), bus_y[index] + BUS_WIDTH)
+        y = bus_y[index]
+        if net == "vcas":
+            canvas.box("Metal2", min(west), y, -VCAS_FEED[0], y + BUS_WIDTH)
+            canvas.box("Metal2", VCAS_FEED[0], y, max(east), y + BUS_WIDTH)
+        else:
+            canvas.box("Metal2", min(west), y, max(east), y + BUS_WIDTH)
 
-    # Vcas divider on the axis
+    # Vcas divider on the axis, with a feed of its own to each cell's half of
+    # the vcas bus, so the CB bases share no resistive node
     ends = draw_divider(canvas, divider_sizes, y0 + 2.0)
     gnd, vcas, vcc = ends["gnd"], ends["vcas"], ends["vcc"]
     canvas.box("Metal1", gnd.left, 0.0, gnd.right, gnd.top)
-    canvas.box("Metal1", vcas.left, vcas.bottom, 4.0, vcas.top)
-    canvas.stack("Metal1", "Metal3", 2.0, vcas.bottom, 4.0, vcas.top)
     vcas_bus = bus_y[BUS_NETS.index("vcas")]
-    canvas.box("Metal3", 2.0, vcas_bus, 4.0, vcas.top)
-    canvas.stack("Metal2", "Metal3", 2.0, vcas_bus, 4.0, vcas_bus + BUS_WIDTH)
+    canvas.box("Metal1", -VCAS_FEED[1], vcas.bottom, VCAS_FEED[1], vcas.top)
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * VCAS_FEED[0], sign * VCAS_FEED[1]))
+        canvas.stack("Metal1", "Metal3", x1, vcas.bottom, x2, vcas.top)
+        canvas.box("Metal3", x1, vcas_bus, x2, vcas.top)
+        canvas.stack("Metal2", "Metal3", x1, vcas_bus, x2, vcas_bus + BUS_WIDTH)
     canvas.box("Metal1", -4.0, vcc.bottom, vcc.right, vcc.top + 1.2)
     canvas.stack("Metal1", "Metal3", -4.0, vcc.bottom, -2.0, vcc.top + 1.2)
     vcc_bus = bus_y[BUS_NETS.index("vcc")]
     canvas.box("Metal3", -4.0, vcc_bus, -2.0, vcc.top + 1.2)
     canvas.stack("Metal2", "Metal3", -4.0, vcc_bus, -2.0, vcc_bus + BUS_WIDTH)
 
-    # vcc and nbias down to the bottom edge
+    # vcc pin on TopMetal2 at the bottom edge, nbias down to it on Metal3
     stub = corner.left + PATH_GAP
-    canvas.box("Metal2", stub, 0.0, stub + 2.0, vcc_bus + BUS_WIDTH)
-    ports["vcc"] = ("Metal2", stub + 1.0, 1.0)
+    canvas.box("TopMetal2", stub - VCC_PIN / 2, 0.0, stub + VCC_PIN / 2, vcc_bus + BUS_WIDTH)
+    canvas.stack("Metal2", "TopMetal2", stub - VCC_PIN / 2, vcc_bus, stub + VCC_PIN / 2, vcc_bus + BUS_WIDTH)
+    ports["vcc"] = ("TopMetal2", stub, 1.0)
+    frame["pins"].append(("vcc", "TopMetal2", stub - VCC_PIN / 2, 0.0, stub + VCC_PIN / 2, 2.0))
     nbias_bus = bus_y[BUS_NETS.index("nbias")]
-    stub += 2.0 + TRUNK_PITCH
+    stub += VCC_PIN / 2 + TRUNK_PITCH
     canvas.stack("Metal2", "Metal3", stub, nbias_bus, stub + 2.0, nbias_bus + BUS_WIDTH)
     canvas.box("Metal3", stub, 0.0, stub + 2.0, nbias_bus + BUS_WIDTH)
     ports["nbias"] = ("Metal3", stub + 1.0, 1.0)
 
-    # substrate ring around everything
+    # substrate ring around everything, a tie only; gnd has its own pins
     draw_ring(canvas, -half, 0.0, half, height)
-    ports["gnd"] = ("Metal1", 0.0, RING_WIDTH / 2)
 
-    # C1 halves and collector shunts down to the paths' ground sheets, under
+    # C1 halves and collector shunts down to the paths' ground buses, under
     # the out bars
     for side, trans in (("a", place_a), ("b", place_b)):
-        sheet = trans * pins["gnd"][1]
+        sheet = trans * pins["gnd_bus"][1]
         for name in ("c1", "cp"):
             cap = combiner[name][side]
             if cap.x1 < sheet.left or cap.x2 > sheet.right:
@@ -494,6 +553,9 @@ def main():
     # labels, ports and the probed inner nets
     for name, (layer, x, y) in ports.items():
         canvas.label(name, layer, x, y)
+    for name, layer, x1, y1, x2, y2 in frame["pins"]:
+        if name == "gnd":
+            canvas.label(name, layer, (x1 + x2) / 2, (y1 + y2) / 2)
     for probe, names in PROBE_LABELS.items():
         if probe not in probes:
             raise ValueError(f"the path has no probe {probe}")
@@ -505,7 +567,47 @@ def main():
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
+    sidecar = dc_sidecar(path_dc, (place_a, place_b), ends["taps"], frame["pins"], combiner)
+    SIDECAR.write_text(json.dumps(sidecar, indent=1) + "\n")
     print(f"wrote {OUTPUT}, {2 * half:.1f} x {height:.1f} um")
+
+
+# ----------------------------------------------------------------------------
+# DC sidecar for the rules script
+# ----------------------------------------------------------------------------
+
+def rounded(area):
+    return [round(value, 3) for value in (area.left, area.bottom, area.right, area.top)]
+
+
+def dc_sidecar(path_dc, transforms, divider_taps, pins, combiner):
+    """Taps, pins, device areas, Kelvin drops and RF leads in core um."""
+    taps = []
+    excludes = []
+    for side, trans in zip("ab", transforms):
+        for name, metal, area, current, width in path_dc["taps"]:
+            taps.append({"name": f"{side}_{name}", "layer": metal, "box": rounded(trans * area),
+                         "current_ma": round(current, 4), "contacts": False, "rppd_w_um": width})
+        for block, name, area in path_dc["excludes"]:
+            excludes.append({"name": f"x{block}{side}_{name}", "box": rounded(trans * area)})
+    for name, metal, area, current, width in divider_taps:
+        taps.append({"name": name, "layer": metal, "box": rounded(area),
+                     "current_ma": round(current, 4), "contacts": False, "rppd_w_um": width})
+
+    pin_list = [{"name": name, "layer": layer, "box": rounded(pya.DBox(x1, y1, x2, y2))}
+                for name, layer, x1, y1, x2, y2 in pins]
+    pin_list += [{"name": name, "layer": "TopMetal2", "box": rounded(area)}
+                 for name, area in combiner["landings"].items()]
+
+    leads = list(combiner["leads"])
+    for side in "ab":
+        leads.append(lead(f"{side}_cb_bypass", f"vcas_{side}", *unit_cell.CB_BYPASS_LEAD, layer="Metal4"))
+
+    drops = [{"name": f"qref_{side}",
+              "from": [f"{side}_qref1_ground", f"{side}_qref2_ground"],
+              "to": [f"{side}_ce1_ground", f"{side}_ce2_ground"]} for side in "ab"]
+    return {"cell": "pa_core", "basis": sizing.basis(), "taps": taps, "pins": pin_list,
+            "exclude": excludes, "drops": drops, "leads": leads}
 
 
 if __name__ == "__main__":

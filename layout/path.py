@@ -34,16 +34,18 @@ def shifted(entry, dx, dy):
 # ----------------------------------------------------------------------------
 
 def build(layout, name="path", labels=False):
-    """Draw one path; returns (cell, pins, probes).
+    """Draw one path; returns (cell, pins, probes, dc).
 
     pins maps in, out, vcas, nbias, en, vcc and gnd to (metal, box in dbu) on
-    the cell's edge. probes maps mid, emit1, emit2, base1, base2 (of the
-    cell), base (of the mirror) and bias to (metal, point in dbu) on metal of
-    that net only.
+    the cell's edge, and gnd_bus to the Metal5 bus along its south edge.
+    probes maps mid, emit1, emit2, base1, base2 (of the cell), base (of the
+    mirror) and bias to (metal, point in dbu) on metal of that net only. dc
+    holds the DC taps (name, metal, box, mA, rppd width) and the kit's device
+    areas (block, name, box) in dbu.
     """
     cell = layout.create_cell(name)
-    unit, unit_pins, unit_probes = unit_cell.build(layout, labels=False)
-    mirror, mirror_pins, mirror_probes = bias_mirror.build(layout, labels=False)
+    unit, unit_pins, unit_probes, unit_dc = unit_cell.build(layout, labels=False)
+    mirror, mirror_pins, mirror_probes, mirror_dc = bias_mirror.build(layout, labels=False)
     dv.place(cell, unit, um(CELL_X), 0)
     dv.place(cell, mirror, 0, um(MIRROR_Y))
     east = CELL_X + unit_cell.X_CBIAS + 53.2
@@ -63,6 +65,18 @@ def build(layout, name="path", labels=False):
     dv.via_stack(cell, dv.db.Box(um(x0), bias_in.bottom, um(x0 + 1.0), bias_in.top), "Metal2", "Metal4")
     dv.rect(cell, "Metal2", dv.db.Box(um(x0), bias_in.bottom, bias_in.right, bias_in.top))
 
+    # Kelvin strap from the Qref resistors across the gap to the west end of
+    # the cell's first emitter ground
+    low, high = (MIRROR_Y + y for y in bias_mirror.KELVIN)
+    for metal in ("Metal2", "Metal3"):
+        dv.rect(cell, metal, box(bias_mirror.WIDTH - 1.0, low, CELL_X + 1.0, high))
+    dv.via_array(cell, "Via2", box(bias_mirror.WIDTH + 0.5, low, CELL_X - 0.5, high))
+
+    # ground sheet on TopMetal2 over the mirror and the cell's CE pairs
+    _, sheet = shifted(unit_pins["ground"], CELL_X, 0)
+    dv.via_stack(cell, sheet, "TopMetal1", "TopMetal2")
+    ground = dv.rect(cell, "TopMetal2", dv.db.Box(0, um(BOTTOM), sheet.right, sheet.top))
+
     # vcas riser up to the north edge
     _, vcas = shifted(unit_pins["vcas"], CELL_X, 0)
     dv.rect(cell, "Metal4", dv.db.Box(vcas.left, vcas.bottom, vcas.right, um(TOP)))
@@ -74,17 +88,25 @@ def build(layout, name="path", labels=False):
         "nbias": shifted(mirror_pins["nbias"], 0, MIRROR_Y),
         "en":    shifted(mirror_pins["en"], 0, MIRROR_Y),
         "vcc":   shifted(mirror_pins["vcc"], 0, MIRROR_Y),
-        "gnd":   ("Metal5", box(0.0, BOTTOM, east, -0.2)),
+        "gnd":   ("TopMetal2", dv.db.Box(0, ground.bottom, um(2.0), ground.top)),
+        "gnd_bus": ("Metal5", box(0.0, BOTTOM, east, -0.2)),
     }
     probes = {net: (metal, point + dv.db.Vector(um(CELL_X), 0))
               for net, (metal, point) in unit_probes.items()}
-    for net in ("base", "bias"):
+    for net, probe in (("base", "base"), ("bias", "bias"), ("emit1", "qemit1"), ("emit2", "qemit2")):
         metal, point = mirror_probes[net]
-        probes[net] = (metal, point + dv.db.Vector(0, um(MIRROR_Y)))
+        probes[probe] = (metal, point + dv.db.Vector(0, um(MIRROR_Y)))
+
+    dc = {"taps": [], "excludes": []}
+    for block, offset, part in (("cell", (CELL_X, 0.0), unit_dc), ("mirr", (0.0, MIRROR_Y), mirror_dc)):
+        move = dv.db.Vector(um(offset[0]), um(offset[1]))
+        dc["taps"] += [(tap, metal, area.moved(move), current, width)
+                       for tap, metal, area, current, width in part["taps"]]
+        dc["excludes"] += [(block, device, area.moved(move)) for device, area in part["excludes"]]
 
     if labels:
-        dv.label_pins(cell, pins)
-    return cell, pins, probes
+        dv.label_pins(cell, {port: pin for port, pin in pins.items() if port != "gnd_bus"})
+    return cell, pins, probes, dc
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices as dv
+import sizing
 from devices import box, um
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -32,6 +33,14 @@ X_CIN      = 3.0
 Y_CB_CAPS  = 59.2
 X_CBIAS    = 73.0
 X_DAMP     = 50.0
+GROUND_TOP = 12.4      # ground sheet over the CE pair, Metal4 to TopMetal1
+OUT_LOW    = 13.0      # out sheet over the CB pair, Metal3 to Metal5
+OUT_TM1    = 14.1      # and its TopMetal1, a TopMetal1 space above the ground
+ISLANDS    = 5         # ground islands in each emitter sheet
+ISLAND     = 2.0
+
+# CB base to its bypass caps on the Metal4 riser, length and width
+CB_BYPASS_LEAD = (Y_CB_CAPS + 7.0 - (Y_BAND - 1.2), 1.8)
 
 # npn13G2 Nx=10 rails in its own coordinates
 BASE_RAIL  = (-1.26, -1.02)
@@ -55,6 +64,8 @@ def build(layout, name="unit_cell", labels=True):
     net to (metal, point in dbu).
     """
     cell = layout.create_cell(name)
+    taps = []
+    excludes = []
     npn = dv.device(layout, "npn13G2", Nx=10)
     re_half = dv.device(layout, "rppd", w="20u", l="0.61u")
     ballast = dv.device(layout, "rppd", w="2u", l="1.27u")
@@ -79,22 +90,46 @@ def build(layout, name="unit_cell", labels=True):
         core = (nx + CORE_X[0], nx + CORE_X[1])
         contacts = (west + 1.8, west + 21.55)
 
-        # emitter resistor ground between the halves
+        # Emitter resistor ground between the halves. It rises through
+        # islands in the emitter sheet to the ground sheet above, and column
+        # A's west end takes the mirror's Kelvin strap.
         gnd_strip = box(contacts[0], Y_RES_LOW + 0.13, contacts[1], Y_RES_HIGH - 0.13)
         dv.via_stack(cell, gnd_strip, "Metal1", "Metal2")
         if k == 0:
-            dv.via_stack(cell, box(west + 0.1, -1.5, west + 1.3, Y_RES_HIGH - 0.13), "Metal1", "Metal2")
             dv.rect(cell, "Metal2", box(west + 0.1, Y_RES_LOW + 0.13, contacts[0] + 0.1, Y_RES_HIGH - 0.13))
-        else:
-            dv.via_stack(cell, box(west + 22.05, -1.5, west + 23.25, Y_RES_HIGH - 0.13), "Metal1", "Metal2")
-            dv.rect(cell, "Metal2", box(contacts[1] - 0.1, Y_RES_LOW + 0.13, west + 23.25, Y_RES_HIGH - 0.13))
+        pitch = (contacts[1] - contacts[0]) / ISLANDS
+        islands = dv.db.Region()
+        for index in range(ISLANDS):
+            x = contacts[0] + (index + 0.5) * pitch - ISLAND / 2
+            island = box(x, Y_RES_LOW + 0.13, x + ISLAND, Y_RES_HIGH - 0.13)
+            dv.via_stack(cell, island, "Metal2", "Metal4")
+            islands.insert(island)
 
-        # emitter sheet on Metal3
+        # emitter sheet on Metal3, cleared around the islands
         dv.via_stack(cell, box(contacts[0], Y_RES_LOW - 1.09, contacts[1], Y_RES_LOW - 0.69), "Metal1", "Metal3")
         dv.via_stack(cell, box(contacts[0], Y_RES_HIGH + 0.69, contacts[1], Y_RES_HIGH + 1.09), "Metal1", "Metal3")
-        dv.via_stack(cell, npn_rect(CORE_X[0], EMIT_STRIP[0], CORE_X[1], EMIT_STRIP[1], nx, Y_CE), "Metal2", "Metal3")
+        emit_strip = npn_rect(CORE_X[0], EMIT_STRIP[0], CORE_X[1], EMIT_STRIP[1], nx, Y_CE)
+        dv.via_stack(cell, emit_strip, "Metal2", "Metal3")
         emit_sheet = box(contacts[0], Y_RES_LOW - 1.09, contacts[1], Y_CE + EMIT_STRIP[1])
-        dv.rect(cell, "Metal3", emit_sheet)
+        sheet = dv.db.Region(emit_sheet) - islands.sized(um(0.3))
+        metal3 = cell.shapes(dv.layer(layout, "Metal3"))
+        for polygon in sheet.each():
+            metal3.insert(polygon)
+
+        # DC taps of the column
+        device = sizing.DEVICE_MA
+        heads = (west + 1.695, west + 21.655)
+        taps += [
+            (f"ce{k + 1}_emitter", "Metal3", emit_strip, -device, None),
+            (f"re{k + 1}_low_emitter", "Metal1", box(heads[0], Y_RES_LOW - 1.04, heads[1], Y_RES_LOW - 0.74), device / 2, 20.0),
+            (f"re{k + 1}_high_emitter", "Metal1", box(heads[0], Y_RES_HIGH + 0.74, heads[1], Y_RES_HIGH + 1.04), device / 2, 20.0),
+            (f"ce{k + 1}_ground", "Metal1", box(heads[0], Y_RES_LOW + 0.13, heads[1], Y_RES_HIGH - 0.13), -device, 40.0),
+            (f"ce{k + 1}_collector", "Metal3", box(core[0], Y_CE + 1.9, core[1], Y_CE + 3.3), device, None),
+            (f"cb{k + 1}_emitter", "Metal3", npn_rect(CORE_X[0], EMIT_STRIP[0], CORE_X[1], EMIT_STRIP[1], nx, Y_CB), -device, None),
+            (f"cb{k + 1}_collector", "Metal3", box(core[0], Y_CB + 1.9, core[1], Y_CB + 3.6), device, None),
+        ]
+        excludes += [(f"xqe{k + 1}", box(nx - 3.35, Y_CE - 3.33, nx + 20.0, Y_CE + 3.78)),
+                     (f"xqc{k + 1}", box(nx - 3.35, Y_CB - 3.33, nx + 20.0, Y_CB + 3.78))]
 
         # collector to CB emitter on Metal3
         dv.rect(cell, "Metal1", box(core[0], Y_CE + COLL_RAIL[0], core[1], Y_CE + 3.3))
@@ -117,6 +152,8 @@ def build(layout, name="unit_cell", labels=True):
         dv.rect(cell, "Metal1", box(vcas_x[0], Y_CB + BASE_RAIL[0], core[1], Y_CB + BASE_RAIL[1]))
         dv.rect(cell, "Metal1", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_CB - 0.8))
         dv.via_array(cell, "Via1", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_CB - 0.8))
+        taps.append((f"cb{k + 1}_base", "Metal2", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_CB - 0.8),
+                     sizing.CB_BASE_MA / 2, None))
         dv.rect(cell, "Metal2", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_BAND - 0.3))
         dv.via_stack(cell, box(vcas_x[0], Y_BAND - 1.2, vcas_x[1], Y_BAND - 0.3), "Metal2", "Metal3")
 
@@ -128,9 +165,17 @@ def build(layout, name="unit_cell", labels=True):
     # the two columns share mid
     dv.rect(cell, "Metal3", box(NPN_X + CORE_X[1], Y_CE + 2.5, COLUMN + NPN_X + CORE_X[0], Y_CB))
 
-    # out sheet across both CB collectors, then Metal3 up to TopMetal2
+    # out sheet across both CB collectors, widened over the CB pair on Metal4
+    # to TopMetal1, then up to TopMetal2
     east = X_CBIAS + 53.2
-    dv.rect(cell, "Metal3", box(NPN_X + CORE_X[0], Y_CB + 1.9, X_DAMP + 6.0, Y_CB + 3.6))
+    out_west = NPN_X + CORE_X[0]
+    dv.via_stack(cell, box(out_west, Y_CB + 1.9, X_DAMP + 6.0, Y_CB + 3.6), "Metal3", "TopMetal1")
+    dv.via_stack(cell, box(out_west, OUT_LOW, X_DAMP + 6.0, Y_CB + 3.6), "Metal4", "Metal5")
+    dv.via_stack(cell, box(out_west, OUT_TM1, X_DAMP + 6.0, Y_CB + 3.6), "Metal5", "TopMetal1")
+
+    # ground sheet over both CE pairs
+    ground = box(contacts_west(0), -1.5, contacts_west(1) + 19.95, GROUND_TOP)
+    dv.via_stack(cell, ground, "Metal4", "TopMetal1")
     dv.via_stack(cell, box(X_DAMP, Y_CB, X_DAMP + 6.0, Y_CB + 3.6), "Metal3", "TopMetal2")
     dv.rect(cell, "TopMetal2", box(X_DAMP, Y_CB, east, Y_CB + 3.6))
 
@@ -192,6 +237,7 @@ def build(layout, name="unit_cell", labels=True):
     dv.rect(cell, "TopMetal2", box(X_CIN + 60.0, Y_CIN + 12.0, east, Y_CIN + 16.0))
 
     pins = {
+        "ground": ("TopMetal1", ground),
         "in":   ("TopMetal2", box(east - 2.0, Y_CIN + 12.0, east, Y_CIN + 16.0)),
         "out":  ("TopMetal2", box(east - 2.0, Y_CB, east, Y_CB + 3.6)),
         "bias": ("Metal2", box(0.0, Y_BAND + 1.76, 2.0, Y_BAND + 2.56)),
@@ -199,8 +245,12 @@ def build(layout, name="unit_cell", labels=True):
         "gnd":  ("Metal3", gnd_pin),
     }
     if labels:
-        dv.label_pins(cell, pins)
-    return cell, pins, probes
+        dv.label_pins(cell, {port: pin for port, pin in pins.items() if port != "ground"})
+    return cell, pins, probes, {"taps": taps, "excludes": excludes}
+
+
+def contacts_west(k):
+    return k * COLUMN + 1.8
 
 
 # ----------------------------------------------------------------------------

@@ -91,7 +91,10 @@ def test_via_stack_draws_every_level_in_either_order():
 # Straps
 # ----------------------------------------------------------------------------
 
-def test_strap_width_scales_with_current():
-    assert dv.strap_width(7.0) == 1400
-    assert dv.strap_width(14.0) == 2800
-    assert dv.strap_width(0.1) == 500
+def test_strap_width_follows_the_kit_limits():
+    assert dv.strap_width(7.0) == 3500
+    assert dv.strap_width(7.0, "Metal1") == 7000
+    assert dv.strap_width(24.0, "TopMetal1") == 1640
+    assert dv.strap_width(24.0, "TopMetal2") == 2000
+    assert dv.strap_width(0.1) == 200
+    assert dv.strap_width(0.301, "Metal2") % 5 == 0
