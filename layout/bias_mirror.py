@@ -157,7 +157,7 @@ def build(layout, name="bias_mirror", labels=True):
     # Ground, Qref and its resistors
     # ------------------------------------------------------------------------
 
-    bus = dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
+    ground_bus = dv.via_stack(cell, box(0.0, 0.0, WIDTH, 1.3), "Metal1", "Metal3")
     dv.tap_row(cell, 0, um(0.25), um(WIDTH))
     dv.via_stack(cell, box(xe + 29.8, 13.3, WIDTH - 0.2, 64.8 + up), "Metal1", "Metal2")
     dv.via_stack(cell, box(xe + 0.9, 0.0, xe + 2.1, 14.0), "Metal1", "Metal2")
@@ -330,7 +330,7 @@ def build(layout, name="bias_mirror", labels=True):
     probes["bias"] = ("Metal3", box(xe - 1.0, 36.0, xe, 37.0).center())
 
     # DC taps of the mirror as a whole, and the kit's device metal
-    taps.append(("mirror_ground", "Metal3", bus, -sizing.MIRROR_GND_MA, None))
+    taps.append(("mirror_ground", "Metal3", ground_bus, -sizing.MIRROR_GND_MA, None))
     taps.append(("mirror_vcc", "Metal2", box(0.2, 40.0, 1.7, 42.0), sizing.MIRROR_VCC_MA, None))
     for name, device in (("xp1", pmos["xp1"]), ("xp3", pmos["xp3"]), ("xp2", pmos["xp2"]),
                          ("xp2b", pmos["xp2b"]), ("xn3", xn3), ("xn1", xn1), ("xn2", xn2),

@@ -98,3 +98,141 @@ def test_strap_width_follows_the_kit_limits():
     assert dv.strap_width(24.0, "TopMetal2") == 2000
     assert dv.strap_width(0.1) == 200
     assert dv.strap_width(0.301, "Metal2") % 5 == 0
+
+
+# ----------------------------------------------------------------------------
+# Drawn core and its DC sidecar
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYER_NUMBERS = {name: dv.LAYERS[name] for name in dv.METALS}
+
+
+@pytest.fixture(scope="module")
+def drawn_core(tmp_path_factory):
+    """The core drawn afresh into a scratch folder, with its sidecar."""
+    import json
+    import os
+    import subprocess
+
+    folder = tmp_path_factory.mktemp("core")
+    gds = folder / "pa_core.gds"
+    environment = dict(os.environ, PA_CORE_GDS=str(gds),
+                       KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pa_core.py")],
+                         env=environment, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    sidecar = json.loads(gds.with_suffix(".dc.json").read_text())
+    return layout, layout.top_cell(), sidecar
+
+
+def metal(layout, top, name):
+    index = layout.find_layer(*LAYER_NUMBERS[name])
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def um_box(values):
+    return db.Box(*(dv.um(value) for value in values))
+
+
+def test_sidecar_basis_follows_sizing(drawn_core):
+    import sizing
+    _, _, sidecar = drawn_core
+    assert sidecar["cell"] == "pa_core"
+    assert sidecar["basis"]["cell_ma"] == pytest.approx(sizing.CELL_MA, abs=1e-3)
+    assert sidecar["basis"]["rise_pct"] == sizing.RISE_PCT
+    assert sizing.CELL_MA == pytest.approx(23.9, abs=0.05)
+
+
+def test_every_tap_pin_and_lead_is_well_formed(drawn_core):
+    layout, top, sidecar = drawn_core
+    names = [tap["name"] for tap in sidecar["taps"]]
+    assert len(names) == len(set(names))
+    for tap in sidecar["taps"]:
+        assert set(tap) == {"name", "layer", "box", "current_ma", "contacts", "rppd_w_um"}
+        x1, y1, x2, y2 = tap["box"]
+        assert x2 > x1 and y2 > y1, tap["name"]
+        covered = metal(layout, top, tap["layer"]) & db.Region(um_box(tap["box"]))
+        assert covered.area() >= 0.9 * um_box(tap["box"]).area(), f"{tap['name']} is off its metal"
+        if tap["rppd_w_um"] is not None:
+            assert abs(tap["current_ma"]) / tap["rppd_w_um"] <= 1.2, tap["name"]
+    for lead in sidecar["leads"]:
+        assert lead["length_um"] > 0 and lead["width_um"] > 0, lead["name"]
+
+
+def test_pins_are_wide_top_metal_at_the_edge(drawn_core):
+    import sizing
+    layout, top, sidecar = drawn_core
+    edge = metal(layout, top, "Metal1").bbox().to_dtype(dv.DBU)
+    pins = {}
+    for pin in sidecar["pins"]:
+        pins.setdefault(pin["name"], []).append(pin)
+        assert pin["layer"] in ("TopMetal1", "TopMetal2")
+        covered = metal(layout, top, pin["layer"]) & db.Region(um_box(pin["box"]))
+        assert covered.area() == um_box(pin["box"]).area(), pin["name"]
+        x1, y1, x2, y2 = pin["box"]
+        assert min(abs(x1 - edge.left), abs(x2 - edge.right), abs(y1 - edge.bottom),
+                   abs(y2 - edge.top)) < 0.01, f"{pin['name']} is not at the core's edge"
+    assert {"gnd", "vcc", "out_a", "out_b"} <= set(pins)
+
+    # each pin alone carries the whole of its net
+    ground = -sum(tap["current_ma"] for tap in sidecar["taps"] if tap["current_ma"] < 0
+                  and tap["name"].endswith(("ground",)))
+    supply = sum(tap["current_ma"] for tap in sidecar["taps"] if tap["name"].endswith("vcc"))
+    for name, current in (("gnd", ground), ("vcc", supply)):
+        for pin in pins[name]:
+            x1, y1, x2, y2 = pin["box"]
+            span = max(x2 - x1, y2 - y1)
+            assert span * sizing.LINE_MA_PER_UM[pin["layer"]] >= current, name
+
+
+def test_inner_nets_balance(drawn_core):
+    _, _, sidecar = drawn_core
+    current = {tap["name"]: tap["current_ma"] for tap in sidecar["taps"]}
+    for side in "ab":
+        for k in (1, 2):
+            emitter = [f"{side}_ce{k}_emitter", f"{side}_re{k}_low_emitter", f"{side}_re{k}_high_emitter"]
+            assert sum(current[name] for name in emitter) == pytest.approx(0, abs=1e-3)
+            assert current[f"{side}_ce{k}_ground"] == pytest.approx(current[f"{side}_ce{k}_emitter"], abs=1e-3)
+            qref = [f"{side}_qref{k}_emitter", f"{side}_qref{k}_emitter_res"]
+            assert sum(current[name] for name in qref) == pytest.approx(0, abs=1e-3)
+        mid = [f"{side}_{device}{k}_{terminal}" for k in (1, 2)
+               for device, terminal in (("ce", "collector"), ("cb", "emitter"))]
+        assert sum(current[name] for name in mid) == pytest.approx(0, abs=1e-3)
+    vcas = [name for name in current if "cb" in name and name.endswith("_base")]
+    vcas += ["divider_vcas_top", "divider_vcas_bottom"]
+    assert sum(current[name] for name in vcas) == pytest.approx(0, abs=1e-3)
+
+
+def test_kelvin_drops_name_real_taps(drawn_core):
+    _, _, sidecar = drawn_core
+    names = {tap["name"] for tap in sidecar["taps"]}
+    assert [drop["name"] for drop in sidecar["drops"]] == ["qref_a", "qref_b"]
+    for drop in sidecar["drops"]:
+        assert len(drop["from"]) == 2 and len(drop["to"]) == 2
+        assert set(drop["from"]) | set(drop["to"]) <= names
+
+
+def test_kelvin_strap_carries_no_other_ground(drawn_core):
+    # The Qref ground heads and the CE ground strip are one net only through
+    # the Kelvin strap, so the strap touches no ground metal but those.
+    layout, top, sidecar = drawn_core
+    taps = {tap["name"]: tap for tap in sidecar["taps"]}
+    for side in "ab":
+        start = um_box(taps[f"{side}_qref1_ground"]["box"])
+        layers = [metal(layout, top, name) for name in ("Metal1", "Metal2", "Metal3")]
+        vias = [db.Region(top.begin_shapes_rec(layout.find_layer(*dv.LAYERS[name]))).merged()
+                for name in ("Via1", "Via2")]
+        reached = [region.interacting(db.Region(start)) for region in layers]
+        for _ in range(6):
+            reached[1] = layers[1].interacting(reached[0] & vias[0]) + layers[1].interacting(reached[2] & vias[1]) + reached[1]
+            reached[0] = layers[0].interacting(reached[1] & vias[0]) + reached[0]
+            reached[2] = layers[2].interacting(reached[1] & vias[1]) + reached[2]
+            reached = [region.merged() for region in reached]
+        ground = um_box(taps[f"{side}_ce1_ground"]["box"])
+        mirror_bus = um_box(taps[f"{side}_mirror_ground"]["box"])
+        assert not (reached[0] & db.Region(ground)).is_empty()
+        for region in reached:
+            assert (region & db.Region(mirror_bus)).is_empty()
