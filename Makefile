@@ -28,7 +28,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The off-core model holds the drawn core's RF leads, so a layout whose leads
+# differ from design/combiner.py's list stops here.
 signoff: layout cosim
+	$(PYTHON) design/combiner.py --check-leads build/gds/pa_core.dc.json
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

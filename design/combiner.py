@@ -5,6 +5,7 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import os
 import re
@@ -66,6 +67,30 @@ CDC_MARGIN    = 1.3
 RISO_W        = 4.0           # um
 RISO_L        = 1.27          # um
 
+# Drawn RF leads of the core, as layout/pa_core.py draws them and lists them
+# in build/gds/pa_core.dc.json: (name, net, layer, length um, width um). Each
+# runs from the last capacitor tab on a bar to where an off-core inductor
+# lands, so the model puts it in series there: out_a and out_b to the coil's
+# ends, cell_a and cell_b to each Lcell, common to the coil's common end and
+# Lfeed. The CB-base bypass leads (vcas_a, vcas_b) lie inside the core.
+LEADS = (
+    ("a_out_riser",   "out_a",  "TopMetal2", 128.4, 6.0),
+    ("b_out_riser",   "out_b",  "TopMetal2", 128.4, 6.0),
+    ("common_strap",  "common", "TopMetal2",  80.2, 6.0),
+)
+LEAD_ROLES = {"out_a": ("out", "a"), "out_b": ("out", "b"), "cell_a": ("cell", "a"),
+              "cell_b": ("cell", "b"), "common": ("common", None),
+              "vcas_a": ("bypass", "a"), "vcas_b": ("bypass", "b")}
+CB_BYPASS = 2 * 1.2e-12       # xcb1 and xcb2 of a cell, 28 um cap_cmim each
+
+# metal thickness (um) from the kit's KLayout cross-section for EM, and sheet
+# resistance (ohm per square) from its Magic extraction rules
+METAL_THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49,
+                   "Metal5": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0}
+METAL_SHEET     = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+                   "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+MU0             = 4e-7 * math.pi
+
 # Loads of the nodal model. The wiring is the extracted core's (signoff
 # extract of pa_core), so it is not written into the netlist, and the drawn
 # C1 and the collector shunts give way to it.
@@ -80,6 +105,69 @@ DEFAULT_COIL     = ROOT / "circuits" / "output_inductors.spice"
 SWEEP_TABLE      = ROOT / "design" / "coupling_sweep.csv"
 SWEEP_FOLDER     = ROOT / "build" / "ksweep"
 CONFIG           = ROOT / "signoff" / "pa_driver.toml"
+
+
+# ----------------------------------------------------------------------------
+# Drawn leads
+# ----------------------------------------------------------------------------
+
+def bar_inductance(length, width, thickness):
+    """Self inductance in H of a straight bar (Rosa), sizes in um.
+
+    L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l]
+    """
+    check_positive(length=length, width=width, thickness=thickness)
+    section = width + thickness
+    return (MU0 * length * 1e-6 / (2 * math.pi)
+            * (math.log(2 * length / section) + 0.5 + 0.2235 * section / length))
+
+
+def lead_values(leads=LEADS):
+    """Series inductance (H) and resistance (ohm) of each kind of lead.
+
+    Segments of one net add in series; the mutual inductance between segments
+    at right angles is zero and is left out between collinear ones. The model
+    is symmetric, so side B must repeat side A.
+    """
+    sides = {}
+    for name, net, layer, length, width in leads:
+        if net not in LEAD_ROLES:
+            raise ValueError(f"lead {name} on net {net}, which the model does not hold")
+        if layer not in METAL_THICKNESS:
+            raise ValueError(f"lead {name} on {layer}, which has no thickness here")
+        total = sides.setdefault(LEAD_ROLES[net], [0.0, 0.0])
+        total[0] += bar_inductance(length, width, METAL_THICKNESS[layer])
+        total[1] += METAL_SHEET[layer] * length / width
+    values = {}
+    for role in ("out", "cell", "common", "bypass"):
+        side_a = sides.get((role, "a"), sides.get((role, None), [0.0, 0.0]))
+        side_b = sides.get((role, "b"), side_a)
+        if any(abs(x - y) > 1e-6 * max(abs(x), abs(y), 1e-15) for x, y in zip(side_a, side_b)):
+            raise ValueError(f"the {role} leads of side B differ from side A's")
+        values[role] = tuple(side_a)
+    return values
+
+
+def check_leads(path, leads=LEADS, tolerance=0.01):
+    """The leads listed beside the drawn core must be the ones modelled here."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; run make layout")
+    try:
+        drawn = json.loads(path.read_text())["leads"]
+        found = {entry["name"]: (entry["net"], entry["layer"], float(entry["length_um"]),
+                                 float(entry["width_um"])) for entry in drawn}
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: unreadable leads ({error})") from None
+    wanted = {name: (net, layer, length, width) for name, net, layer, length, width in leads}
+    errors = [f"{name} is drawn but not modelled" for name in sorted(set(found) - set(wanted))]
+    errors += [f"{name} is modelled but not drawn" for name in sorted(set(wanted) - set(found))]
+    for name in sorted(set(found) & set(wanted)):
+        got, want = found[name], wanted[name]
+        if got[:2] != want[:2] or any(abs(a - b) > tolerance for a, b in zip(got[2:], want[2:])):
+            errors.append(f"{name} is drawn as {got}, modelled as {want}")
+    if errors:
+        raise ValueError("; ".join(errors))
 
 
 # ----------------------------------------------------------------------------
@@ -110,6 +198,12 @@ class Combiner:
     cp: float
     lcell: float
     cblock: float
+    lead_out: float = 0.0
+    rlead_out: float = 0.0
+    lead_cell: float = 0.0
+    rlead_cell: float = 0.0
+    lead_common: float = 0.0
+    rlead_common: float = 0.0
 
 
 def check_positive(**values):
@@ -126,7 +220,8 @@ def cdc_value(z0=Z0, f_low=BAND[0], loss_db=CDC_LOSS_DB, margin=CDC_MARGIN):
     return margin / (2 * math.pi * f_low * reactance)
 
 
-def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, rcell=RCELL, cp=CP, cblock=CBLOCK):
+def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, rcell=RCELL, cp=CP, cblock=CBLOCK,
+                    leads=LEADS):
     check_positive(z0=z0, f0=f0, k=k, lfeed=lfeed, rcell=rcell, cp=cp, cblock=cblock)
     if k >= 1:
         raise ValueError(f"k must be below 1, got {k}")
@@ -147,23 +242,41 @@ def combiner_values(z0=Z0, f0=F0, k=0.3, lfeed=LFEED, rcell=RCELL, cp=CP, cblock
     l3 = 0.75 * l
     c3 = 1 / (4 * w0**2 * l3)
 
-    # delta non-inverting coil, lx + m = l3
-    lx = l3 / (1 + k)
+    # delta non-inverting coil behind the drawn leads
+    # The out lead adds to each branch in both modes and the common lead, which
+    # carries both branches' even-mode current, adds twice in even mode only.
+    # The windings give way to both, so the branch stays l3 in even mode.
+    (lead_out, rlead_out), (lead_cell, rlead_cell), (lead_common, rlead_common) = (
+        lead_values(leads)[net] for net in ("out", "cell", "common"))
+    lx = (l3 - lead_out - 2 * lead_common) / (1 + k)
+    if lx <= 0:
+        raise ValueError(f"the drawn leads ({(lead_out + 2 * lead_common) * 1e9:.3f} nH) "
+                         f"take up the whole branch of {l3 * 1e9:.3f} nH")
     m = k * lx
-    lsh = (lx**2 - m**2) / m
+
+    # odd mode: 2 C2 + C3 resonates the winding's lx - m and the out lead,
+    # where the common node is a virtual ground
+    odd = lx - m + lead_out
+    lsh = 2 * l3 * odd / (l3 - odd)
     cresonator = 1 / (w0**2 * lsh)
 
     # Lfeed and the output's own susceptance absorbed at common
-    c1 = ca - output.imag / w0 + 1 / (w0**2 * lfeed)
+    c1 = ca - output.imag / w0 + 1 / (w0**2 * (lfeed + lead_common))
 
-    # collector resonator, Lcell in series with its block against cp
-    lcell = (1 / cp + 1 / cblock) / w0**2
+    # collector resonator, Lcell and its own lead in series with its block
+    # against cp
+    lcell = (1 / cp + 1 / cblock) / w0**2 - lead_cell
+    if lcell <= 0:
+        raise ValueError(f"the Lcell lead of {lead_cell * 1e9:.3f} nH leaves no Lcell")
 
     return Combiner(
         z0=z0, f0=f0, k=k, lfeed=lfeed, r=2 * z0,
         ca=ca, cb=cb, l=l, l3=l3, c3=c3,
         lx=lx, m=m, lsh=lsh, cresonator=cresonator, c2=cb + cresonator,
         c1=c1, cdc=cdc, rcell=rcell, q=q, cp=cp, lcell=lcell, cblock=cblock,
+        lead_out=lead_out, rlead_out=rlead_out, lead_cell=lead_cell, rlead_cell=rlead_cell,
+        lead_common=lead_common,
+        rlead_common=rlead_common,
     )
 
 
@@ -195,10 +308,16 @@ def combiner_sparams(values, freqs, cap_scale=1.0, riso=None, port_load=0.0,
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
     sparams = np.empty((freqs.size, 3, 3), dtype=complex)
 
-    # nodes: 0 out_a, 1 out_b, 2 common, 3 rfout
+    # nodes: 0 out_a, 1 out_b, 2 common, 3 rfout on the core; 4 and 5 where
+    # the coil ends land, 6 and 7 where Lcell does, 8 where the coil's common
+    # end and Lfeed do, each merged with its core node where no lead is drawn
+    lands = (4, 5) if values.lead_out or values.rlead_out else (0, 1)
+    cells = (6, 7) if values.lead_cell or values.rlead_cell else (0, 1)
+    common_land = 8 if values.lead_common or values.rlead_common else 2
+    inner = [2] + sorted({node for node in (*lands, *cells, common_land) if node > 3})
     for index, f in enumerate(freqs):
         omega = 2 * math.pi * f
-        y = np.zeros((4, 4), dtype=complex)
+        y = np.zeros((9, 9), dtype=complex)
 
         def branch(n1, n2, admittance):
             y[n1, n1] += admittance
@@ -210,42 +329,54 @@ def combiner_sparams(values, freqs, cap_scale=1.0, riso=None, port_load=0.0,
         def cap(n1, n2, c):
             branch(n1, n2, 1j * omega * c * cap_scale)
 
+        # drawn leads
+        if lands != (0, 1):
+            lead = 1j * omega * values.lead_out + values.rlead_out
+            branch(0, 4, 1 / lead)
+            branch(1, 5, 1 / lead)
+        if cells != (0, 1):
+            lead = 1j * omega * values.lead_cell + values.rlead_cell
+            branch(0, 6, 1 / lead)
+            branch(1, 7, 1 / lead)
+        if common_land != 2:
+            branch(2, common_land, 1 / (1j * omega * values.lead_common + values.rlead_common))
+
         # coupled coil, mutual only on the series part
         winding = ladder_impedance(omega, values.lx, coil_rdc)
         mutual = 1j * omega * values.m
         ycoil = np.linalg.inv(np.array([[winding, mutual], [mutual, winding]]))
-        for row, node_row in enumerate((0, 1)):
-            for col, node_col in enumerate((0, 1)):
+        for row, node_row in enumerate(lands):
+            for col, node_col in enumerate(lands):
                 admittance = ycoil[row, col]
                 y[node_row, node_col] += admittance
-                y[node_row, 2] -= admittance
-                y[2, node_col] -= admittance
-                y[2, 2] += admittance
+                y[node_row, common_land] -= admittance
+                y[common_land, node_col] -= admittance
+                y[common_land, common_land] += admittance
 
         cap(0, 2, values.c3)
         cap(1, 2, values.c3)
         cap(0, 1, values.c2)
         branch(0, 1, 1 / riso)
         cap(2, None, values.c1)
-        branch(2, None, 1 / ladder_impedance(omega, values.lfeed, feed_rdc))
+        branch(common_land, None, 1 / ladder_impedance(omega, values.lfeed, feed_rdc))
         cap(2, 3, values.cdc)
 
         # collector shunt and resonator
         block = 1 / (1j * omega * values.cblock * cap_scale)
-        for node in (0, 1):
+        for node, land in zip((0, 1), cells):
             cap(node, None, values.cp)
-            branch(node, None, 1 / (ladder_impedance(omega, values.lcell, cell_rdc) + block))
+            branch(land, None, 1 / (ladder_impedance(omega, values.lcell, cell_rdc) + block))
 
         # wire and device loads are fixed, so they do not follow cap_scale
         for node, load in ((0, port_load), (1, port_load), (2, common_load)):
             branch(node, None, 1j * omega * load)
 
-        # fold out the common node
+        # fold out the inner nodes
         ports = [0, 1, 3]
         yp = y[np.ix_(ports, ports)]
-        yc = y[np.ix_(ports, [2])]
-        yr = y[np.ix_([2], ports)]
-        yport = yp - yc @ yr / y[2, 2]
+        yc = y[np.ix_(ports, inner)]
+        yr = y[np.ix_(inner, ports)]
+        yport = yp - yc @ np.linalg.solve(y[np.ix_(inner, inner)], yr)
 
         identity = np.eye(3)
         sparams[index] = (identity - z0 * yport) @ np.linalg.inv(identity + z0 * yport)
@@ -524,6 +655,32 @@ def netlist(values):
     return "\n".join(lines) + "\n"
 
 
+def lead_lines(leads=LEADS):
+    """Comment lines that give each drawn lead's segments and the formula."""
+    lines = [
+        "* drawn leads, in series from the core to where the inductors land",
+        "* Each segment is a straight bar of its drawn length l and width w, with",
+        "* the metal's thickness t: L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 1/2",
+        "* + 0.2235 (w + t) / l], R = sheet resistance x l / w.",
+    ]
+    for name, net, layer, length, width in leads:
+        inductance = bar_inductance(length, width, METAL_THICKNESS[layer])
+        resistance = METAL_SHEET[layer] * length / width
+        lines.append(f"*   {name:<16} {net:<7} {layer:<10} {length:6.1f} x {width:5.1f} um"
+                     f"  {inductance * 1e12:6.1f} pH  {resistance:6.3f} ohm")
+    bypass = lead_values(leads)["bypass"][0]
+    if bypass:
+        resonance = 1 / (2 * math.pi * math.sqrt(bypass * CB_BYPASS)) / 1e9
+        lines += [
+            "* The CB-base bypass leads join two parts of one extracted net inside",
+            "* the core, so no element here holds them. With a cell's 2.4 pF of",
+            f"* bypass they resonate at {resonance:.0f} GHz, "
+            + ("above the 20 GHz of the sweeps." if resonance > 20
+               else "inside the sweeps, where the extracted core misses it."),
+        ]
+    return lines
+
+
 def coil_netlist(values):
     side = cmim_side(values.cblock)
     block = cmim_value(side, side)
@@ -538,22 +695,34 @@ def coil_netlist(values):
         "",
         ".subckt output_inductors out_a out_b common vcc gnd",
         "",
+        *lead_lines(),
+        f"llda   out_a  leada         {values.lead_out * 1e12:.2f}p",
+        f"rlda   leada  land_a        {values.rlead_out:.4f}",
+        f"lldb   out_b  leadb         {values.lead_out * 1e12:.2f}p",
+        f"rldb   leadb  land_b        {values.rlead_out:.4f}",
+        f"llca   out_a  leadca        {values.lead_cell * 1e12:.2f}p",
+        f"rlca   leadca cell_a        {values.rlead_cell:.4f}",
+        f"llcb   out_b  leadcb        {values.lead_cell * 1e12:.2f}p",
+        f"rlcb   leadcb cell_b        {values.rlead_cell:.4f}",
+        f"lldc   common leadc         {values.lead_common * 1e12:.2f}p",
+        f"rldc   leadc  land_c        {values.rlead_common:.4f}",
+        "",
         "* combiner coil and supply feed",
-        f"xcoil  out_a out_b common  coupled_coil lx={values.lx * 1e9:.3f}n "
+        f"xcoil  land_a land_b land_c coupled_coil lx={values.lx * 1e9:.3f}n "
         f"k={values.k:.2f} rdc={COIL_RDC:g}",
-        f"xfeed  common vcc          inductor_q10 l={values.lfeed * 1e9:.3f}n "
+        f"xfeed  land_c vcc           inductor_q10 l={values.lfeed * 1e9:.3f}n "
         f"rdc={LFEED_RDC:g}",
         "",
         "* collector resonators",
         "* Each Lcell resonates its collector shunt at f0 through its own block to",
         "* gnd. A return through VCC would put the tank current on the supply.",
-        f"xlca   out_a lcell_a       inductor_q10 l={values.lcell * 1e9:.3f}n "
+        f"xlca   cell_a lcell_a       inductor_q10 l={values.lcell * 1e9:.3f}n "
         f"rdc={LCELL_RDC:g}",
-        f"xlcb   out_b lcell_b       inductor_q10 l={values.lcell * 1e9:.3f}n "
+        f"xlcb   cell_b lcell_b       inductor_q10 l={values.lcell * 1e9:.3f}n "
         f"rdc={LCELL_RDC:g}",
-        f"xcka   lcell_a gnd         cap_cmim w={side:.2f}u l={side:.2f}u"
+        f"xcka   lcell_a gnd          cap_cmim w={side:.2f}u l={side:.2f}u"
         f"    ; {block * 1e12:.2f} pF, {reactance:.1f} ohm at f0",
-        f"xckb   lcell_b gnd         cap_cmim w={side:.2f}u l={side:.2f}u",
+        f"xckb   lcell_b gnd          cap_cmim w={side:.2f}u l={side:.2f}u",
         "",
         ".ends output_inductors",
     ]
@@ -662,7 +831,14 @@ def main(argv=None):
                         help="type out combiner.spice and output_inductors.spice")
     parser.add_argument("--check", nargs="?", const=DEFAULT_NETLIST, type=Path,
                         help="check the cap_cmim sizes of a netlist")
+    parser.add_argument("--check-leads", type=Path, metavar="SIDECAR",
+                        help="check the modelled leads against the drawn core's list")
     args = parser.parse_args(argv)
+
+    if args.check_leads:
+        check_leads(args.check_leads)
+        print(f"{args.check_leads}: the drawn leads are the modelled ones")
+        return 0
 
     if args.sweep_k:
         write_sweep(sweep_k())

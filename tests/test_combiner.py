@@ -2,6 +2,7 @@
 # test_combiner.py   combiner equations, sizes and netlist check
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -31,7 +32,8 @@ W0 = 2 * math.pi * 5e9
 
 
 def nominal(**change):
-    settings = dict(z0=50, f0=5e9, k=0.3, lfeed=3e-9, rcell=50, cp=1.28e-12, cblock=10e-12)
+    settings = dict(z0=50, f0=5e9, k=0.3, lfeed=3e-9, rcell=50, cp=1.28e-12, cblock=10e-12,
+                    leads=())
     settings.update(change)
     return combiner.combiner_values(**settings)
 
@@ -118,6 +120,93 @@ def test_trap_follows_the_design_frequency():
     values = nominal(f0=6e9)
     resonance = 1 / (2 * math.pi * math.sqrt(values.l3 * values.c3))
     assert resonance == pytest.approx(12e9, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Drawn leads
+# ----------------------------------------------------------------------------
+
+LEADS = (("a_riser", "out_a", "TopMetal2", 60.0, 6.0), ("a_bar", "out_a", "TopMetal2", 20.0, 6.0),
+         ("b_riser", "out_b", "TopMetal2", 60.0, 6.0), ("b_bar", "out_b", "TopMetal2", 20.0, 6.0),
+         ("a_tab", "cell_a", "TopMetal2", 15.0, 6.0), ("b_tab", "cell_b", "TopMetal2", 15.0, 6.0),
+         ("strap", "common", "TopMetal2", 40.0, 6.0),
+         ("a_bypass", "vcas_a", "Metal4", 8.0, 4.0), ("b_bypass", "vcas_b", "Metal4", 8.0, 4.0))
+
+
+def test_bar_inductance_known_answer():
+    # 1 mm of 7 um by 3 um bar, about 1.16 nH
+    assert combiner.bar_inductance(1000, 7, 3) == pytest.approx(1.1601e-9, rel=1e-3)
+    assert combiner.bar_inductance(500, 7, 3) < 0.55 * combiner.bar_inductance(1000, 7, 3)
+
+
+def test_lead_segments_add_per_net():
+    totals = combiner.lead_values(LEADS)
+    riser = combiner.bar_inductance(60, 6, 3)
+    bar = combiner.bar_inductance(20, 6, 3)
+    assert totals["out"][0] == pytest.approx(riser + bar, rel=1e-12)
+    assert totals["out"][1] == pytest.approx(0.011 * 80 / 6, rel=1e-12)
+    assert totals["cell"][0] == pytest.approx(combiner.bar_inductance(15, 6, 3), rel=1e-12)
+    assert totals["common"][0] == pytest.approx(combiner.bar_inductance(40, 6, 3), rel=1e-12)
+    assert totals["bypass"][0] == pytest.approx(combiner.bar_inductance(8, 4, 0.49), rel=1e-12)
+
+
+@pytest.mark.parametrize("side", ["a", "b"])
+def test_unequal_sides_raise(side):
+    longer = tuple((name, net, layer, length + 5 if net == f"out_{side}" else length, width)
+                   for name, net, layer, length, width in LEADS)
+    with pytest.raises(ValueError, match="side B"):
+        combiner.lead_values(longer)
+
+
+@pytest.mark.parametrize("lead", [("x", "vcc", "TopMetal2", 10.0, 6.0),
+                                  ("x", "common", "Metal9", 10.0, 6.0),
+                                  ("x", "common", "TopMetal2", 0.0, 6.0)])
+def test_bad_lead_raises(lead):
+    with pytest.raises(ValueError):
+        combiner.lead_values((lead,))
+
+
+def test_leads_are_absorbed_in_branch_and_resonator():
+    values = nominal(leads=LEADS)
+    bare = nominal()
+    assert values.lx * (1 + values.k) + values.lead_out + 2 * values.lead_common == pytest.approx(
+        bare.l3, rel=1e-12)
+    assert values.lcell + values.lead_cell == pytest.approx(bare.lcell, rel=1e-12)
+    assert values.lx < bare.lx and values.c2 != bare.c2
+
+
+def test_split_with_leads_stays_even_and_isolated():
+    s = combiner.combiner_sparams(nominal(leads=LEADS), [5e9])[0]
+    assert abs(s[0, 2]) == pytest.approx(abs(s[1, 2]), rel=1e-9)
+    assert combiner.db(s[0, 1]) < -20
+    assert combiner.db(s[2, 2]) < -15
+
+
+def write_sidecar(path, leads):
+    entries = [{"name": name, "net": net, "layer": layer, "length_um": length, "width_um": width}
+               for name, net, layer, length, width in leads]
+    path.write_text(json.dumps({"cell": "pa_core", "leads": entries}))
+    return path
+
+
+def test_drawn_leads_compare_with_the_model(tmp_path):
+    combiner.check_leads(write_sidecar(tmp_path / "dc.json", LEADS), LEADS)
+    longer = (("a_riser", "out_a", "TopMetal2", 61.0, 6.0),) + LEADS[1:]
+    with pytest.raises(ValueError, match="a_riser"):
+        combiner.check_leads(write_sidecar(tmp_path / "dc.json", longer), LEADS)
+    with pytest.raises(ValueError, match="not drawn"):
+        combiner.check_leads(write_sidecar(tmp_path / "dc.json", LEADS[:-1]), LEADS)
+    with pytest.raises(ValueError, match="not modelled"):
+        combiner.check_leads(write_sidecar(tmp_path / "dc.json", LEADS), LEADS[:-1])
+
+
+def test_missing_or_garbled_sidecar_raises(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        combiner.check_leads(tmp_path / "none.json", LEADS)
+    garbled = tmp_path / "dc.json"
+    garbled.write_text('{"cell": "pa_core", "leads": [{"name": "a_riser"}]}')
+    with pytest.raises(ValueError, match="unreadable"):
+        combiner.check_leads(garbled, LEADS)
 
 
 # ----------------------------------------------------------------------------
