@@ -26,12 +26,15 @@ xr1   source gnd    gnd          rppd w=1u   l=57.7u
 xp7   drive  pgate  vcc    vcc   sg13_hv_pmos w=20u  l=1u ng=4
 xn6   drive  vgs    gnd    gnd   sg13_lv_nmos w=4u   l=2u ng=1
 xn7   pctat  drive  vgs    gnd   sg13_lv_nmos w=4u   l=1u ng=1
-xr2   vgs    gnd    gnd          rppd w=0.5u l=161.7u
+xr2   vgs    gnd    gnd          rppd w=0.5u l=155.5u
 xp6   pctat  pctat  vcc    vcc   sg13_hv_pmos w=20u  l=1u ng=4
 
-* output sum, a third PTAT and two thirds Vgs/R
-xp3   nbias  pgate  vcc    vcc   sg13_hv_pmos w=15u  l=1u ng=3
-xp8   nbias  pctat  vcc    vcc   sg13_hv_pmos w=35u  l=1u ng=7
+* output sum, a tenth PTAT and the rest Vgs/R
+* Weighted so that the cells carry about 13.5 mA at ss_cold against 14 mA at
+* tt, because the mismatch samples reach 11 % under the nominal cell current.
+* A larger PTAT share lowers the cold corners and a smaller one the hot ones.
+xp3   nbias  pgate  vcc    vcc   sg13_hv_pmos w=5u   l=1u ng=1
+xp8   nbias  pctat  vcc    vcc   sg13_hv_pmos w=45u  l=1u ng=9
 
 * nbias unit device
 xn3   nbias  nbias  gnd    gnd   sg13_hv_nmos w=2u   l=2u ng=1
