@@ -27,6 +27,14 @@ def cells_in_window(*currents, window=CELL_WINDOW):
     return sum(1 for current in currents if low <= current <= high)
 
 
+def extremes(*currents):
+    """Lower and higher of the enabled cells' currents."""
+    values = np.asarray(currents, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("cell currents missing or not finite")
+    return values.min(), values.max()
+
+
 def measure(folder):
     path = folder / "dcpower.dat"
     table = read_table(path)
@@ -43,6 +51,9 @@ def measure(folder):
     figure("pdc_mw", window_mean(time, power, *ON_PHASE) * 1e3)
     figure("ic_a_ma", on_a * 1e3)
     figure("ic_b_ma", on_b * 1e3)
+    low, high = extremes(on_a, on_b)
+    figure("ic_low_ma", low * 1e3)
+    figure("ic_high_ma", high * 1e3)
     figure("cells_in_window", cells_in_window(on_a, on_b), 0)
     figure("ic_imbalance_pct", imbalance(on_a, on_b), 3)
     figure("poff_mw", window_mean(time, power, *OFF_PHASE) * 1e3)

@@ -106,6 +106,8 @@ def test_dcpower_known_answers(tmp_path, capsys):
     assert float(figures["pdc_mw"]) == pytest.approx(1.5 * 29.5, abs=1e-3)
     assert float(figures["ic_a_ma"]) == pytest.approx(14.0, abs=1e-4)
     assert float(figures["ic_b_ma"]) == pytest.approx(13.0, abs=1e-4)
+    assert float(figures["ic_low_ma"]) == pytest.approx(13.0, abs=1e-4)
+    assert float(figures["ic_high_ma"]) == pytest.approx(14.0, abs=1e-4)
     assert float(figures["ic_imbalance_pct"]) == pytest.approx(100 / 13.5, abs=1e-3)
     assert figures["cells_in_window"] == "2"
     assert float(figures["poff_mw"]) == pytest.approx(1.05, abs=1e-3)
@@ -130,6 +132,21 @@ def test_dcpower_counts_the_cells_in_their_window(tmp_path, capsys, ic_a, ic_b, 
     figures = figures_of(capsys)
     assert figures["cells_in_window"] == str(count)
     assert np.sign(float(figures["ic_imbalance_pct"])) == sign
+
+
+@pytest.mark.parametrize("ic_a, ic_b", [(12.2e-3, 15.6e-3), (15.6e-3, 12.2e-3)])
+def test_dcpower_lower_and_higher_cell_in_either_order(tmp_path, capsys, ic_a, ic_b):
+    dcpower_record(tmp_path / "dcpower.dat", ic_a=ic_a, ic_b=ic_b)
+    dcpower.measure(tmp_path)
+    figures = figures_of(capsys)
+    assert float(figures["ic_low_ma"]) == pytest.approx(12.2, abs=1e-4)
+    assert float(figures["ic_high_ma"]) == pytest.approx(15.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("currents", [(), (14e-3, np.nan), (np.inf, 13e-3)])
+def test_dcpower_extremes_refuse_missing_or_garbled_currents(currents):
+    with pytest.raises(MeasureError):
+        dcpower.extremes(*currents)
 
 
 def test_dcpower_dead_bias_has_no_cells_in_the_window(tmp_path, capsys):
