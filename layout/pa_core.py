@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import os
 import re
 import sys
@@ -29,11 +30,10 @@ DIVIDER = ROOT / "circuits" / "vcas_divider.spice"
 
 RF_WIDTH    = 6.0      # TopMetal2 bars of out_a, out_b and common
 TM2_SPACE   = 5.0      # wide-line space of TopMetal2, kept everywhere
-CAP_GAP     = 6.0      # between neighbouring capacitor slots
+CAP_GAP     = 6.0      # between neighbouring capacitors
 TAB_GAP     = 4.0      # between a plate and the bar that its tab reaches
 PLATE_EDGE  = 0.6      # Metal5 around the MIM in the kit's cmim cell
 RING_WIDTH  = 2.0
-PATH_GAP    = 26.0     # between the two paths, for in, out and the divider
 BUS_WIDTH   = 2.5
 BUS_PITCH   = 4.5
 TRUNK       = 3.0      # Metal3 trunks in the side channels
@@ -41,14 +41,7 @@ TRUNK_PITCH = 5.0
 PIN_ZONE    = 3.0      # beside a path, where its pins change layer
 VCAS_FEED   = (6.0, 8.0)   # each cell's vcas feed, off the axis
 VCC_PIN     = 8.0      # TopMetal2 vcc pin at the bottom edge
-
-# Capacitor slots hold 1.5 times the area of the present sizes, so a new size
-# redraws in place. A cap larger than its slot widens the slot.
-SLOT_C1     = 22.0
-SLOT_C2     = 25.5
-SLOT_C3     = 14.5
-SLOT_CP     = 33.0
-SLOT_CDC    = 55.0
+VCC_STUB    = 26.0     # vcc pin from the west path's outer edge
 
 # pins of the path
 EDGE_NETS   = ("vcc", "nbias", "en", "gnd")
@@ -172,112 +165,131 @@ def lead(name, net, length, width, layer="TopMetal2"):
             "length_um": round(length, 3), "width_um": round(width, 3)}
 
 
-def slot(size, reserve):
-    return max(reserve, *size)
+def path_gap(sizes):
+    """Space between the two paths, which holds Cdc, C2 and Riso between the out straps."""
+    clear = max(sizes["xcdc"][0] / 2 + PLATE_EDGE + 1.0,
+                sizes["xc2"][0] / 2 + PLATE_EDGE + TAB_GAP)
+    return 2 * math.ceil(clear + RF_WIDTH)
 
 
-def draw_combiner(canvas, sizes, base):
-    """Combiner above the cells' out pins, bars and tabs on TopMetal2."""
+def draw_combiner(canvas, sizes, base, gap):
+    """Combiner over the cells, its bars and landings on TopMetal2.
+
+    The out bars leave the paths' out straps at base and turn up at risers to
+    the top edge, which the common bar forms. Cdc hangs from the common bar on
+    the axis, between the out straps, and C2 and Riso sit under it, so the
+    cap row between the bars holds only C1 and C3. Each Cp hangs from the top
+    of its riser, where the coil end and its Lcell land.
+    """
     need(sizes, ["xc1a", "xc1b", "xc2", "xc3a", "xc3b", "xcdc", "xcpa", "xcpb", "xriso"], COMBINER)
     ports = {}
+    strap = (gap / 2 - RF_WIDTH, gap / 2)
 
-    # slots
-    slot_c1 = slot(sizes["xc1a"], SLOT_C1)
-    slot_c2 = slot(sizes["xc2"], SLOT_C2)
-    slot_c3 = slot(sizes["xc3a"], SLOT_C3)
-    slot_cp = slot(sizes["xcpa"], SLOT_CP)
-    slot_cdc = slot(sizes["xcdc"], SLOT_CDC)
-    row_height = max(slot_c1, slot_c2, slot_c3, slot_cp)
-
-    # out bars and the isolation resistor between them
-    riso_w, riso_l = sizes["xriso"]
-    inner = max(TM2_SPACE / 2, riso_l / 2 + 1.0)
+    # rows, bottom to top
     bar = (base, base + RF_WIDTH)
-    middle = base + RF_WIDTH / 2
+    row = base + RF_WIDTH + TAB_GAP + PLATE_EDGE
+    height = max(sizes[name][1] for name in ("xc1a", "xc1b", "xc3a", "xc3b"))
+    common = row + height + PLATE_EDGE + TAB_GAP
+    common_bar = (common, common + RF_WIDTH)
+    top_edge = common + RF_WIDTH
+    hang = common - TAB_GAP - PLATE_EDGE
+
+    # output DC block on the axis, rfout under the common bar to the top edge
+    cdc_w, cdc_l = sizes["xcdc"]
+    cdc = Cap(canvas, (cdc_w, cdc_l), -cdc_w / 2, hang - cdc_l)
+    top_tab(canvas, cdc, common_bar, -cdc_w / 2 + 1.0, cdc_w / 2 - 1.0)
+    canvas.box("Metal5", -RF_WIDTH / 2, cdc.y2, RF_WIDTH / 2, top_edge)
+    ports["rfout"] = ("Metal5", 0.0, top_edge - 1.0)
+    ports["common"] = ("TopMetal2", 0.0, top_edge - 3.0)
+
+    # C2 under Cdc, a plate to each out strap
+    c2_w, c2_l = sizes["xc2"]
+    c2_top = cdc.y1 - 2 * PLATE_EDGE - 1.0
+    c2 = Cap(canvas, (c2_w, c2_l), -c2_w / 2, c2_top - c2_l)
+    # The tabs stop 1 um inside the straps, because cbias's plate (gnd) comes
+    # up to the paths' inner edges on Metal5.
+    low, high = c2.y1 + 1.0, c2.y2 - 1.0
+    reach = strap[1] - 1.0
+    canvas.box("TopMetal1", -reach, low, c2.x1 + 1.0, high)
+    canvas.stack("TopMetal1", "TopMetal2", -reach, low, -strap[0], high)
+    canvas.box("Metal5", c2.x2, low, reach, high)
+    canvas.stack("Metal5", "TopMetal2", strap[0], low, reach, high)
+
+    # isolation resistor under C2, on stubs from the out straps
+    riso_w, riso_l = sizes["xriso"]
+    riso_bar = c2.y1 - PLATE_EDGE - 1.0 - RF_WIDTH
+    middle = riso_bar + RF_WIDTH / 2
+    inner = max(TM2_SPACE / 2, riso_l / 2 + 1.0)
     canvas.place("rppd", {"w": f"{riso_w}u", "l": f"{riso_l}u"},
                  riso_l / 2, middle - riso_w / 2, rotation=90)
     pad = max(riso_w - 0.04, 3.0) / 2
     for sign in (-1, 1):
         strip = riso_l / 2 + 0.13
         canvas.box("Metal1", sign * strip, middle - pad, sign * (inner + 3.0), middle + pad)
-        canvas.stack("Metal1", "TopMetal2", sign * inner, base, sign * (inner + 3.0), base + RF_WIDTH)
+        canvas.stack("Metal1", "TopMetal2", sign * inner, riso_bar, sign * (inner + 3.0), riso_bar + RF_WIDTH)
+        canvas.box("TopMetal2", sign * inner, riso_bar, sign * strap[0], riso_bar + RF_WIDTH)
 
-    # capacitor row
-    row = base + RF_WIDTH + TAB_GAP + PLATE_EDGE
-    common = row + row_height + PLATE_EDGE + TAB_GAP
-    common_bar = (common, common + RF_WIDTH)
-
-    c2 = Cap(canvas, sizes["xc2"], -sizes["xc2"][0] / 2, row)
-    canvas.box("TopMetal1", c2.x1 + 1.0, base, -inner, c2.y1 + 1.0)
-    canvas.box("Metal5", inner, base, c2.x2 - 1.0, c2.y1)
-
-    c3_edge = slot_c2 / 2 + CAP_GAP
-    c1_edge = c3_edge + slot_c3 + CAP_GAP
-    cp_edge = c1_edge + slot_c1 + CAP_GAP
-    halves = {}
-    shunts = {}
+    # cap row, C1 next to the strap and C3 next to the riser
+    d1 = strap[1] + CAP_GAP
+    d3 = d1 + max(sizes["xc1a"][0], sizes["xc1b"][0]) + CAP_GAP
+    riser = d3 + max(sizes["xc3a"][0], sizes["xc3b"][0]) + TM2_SPACE
+    d_cp = riser + RF_WIDTH + TAB_GAP
+    halves, shunts, landings, leads, extra = {}, {}, {}, [], []
     for sign, side in ((-1, "a"), (1, "b")):
-        w3, l3 = sizes[f"xc3{side}"]
-        x3 = -c3_edge - w3 if sign < 0 else c3_edge
-        c3 = Cap(canvas, (w3, l3), x3, row)
-        top_tab(canvas, c3, bar, c3.x1 + 1.0, c3.x2 - 1.0)
-        bottom_tab(canvas, c3, common_bar, c3.x1 + 1.0, c3.x2 - 1.0)
+        name = f"out_{side}"
+
+        def spot(distance, width):
+            return -distance - width if sign < 0 else distance
 
         w1, l1 = sizes[f"xc1{side}"]
-        x1 = -c1_edge - w1 if sign < 0 else c1_edge
-        c1 = Cap(canvas, (w1, l1), x1, row)
+        c1 = Cap(canvas, (w1, l1), spot(d1, w1), row)
         top_tab(canvas, c1, common_bar, c1.x1 + 1.0, c1.x2 - 1.0)
         halves[side] = c1
 
-        # collector shunt beside the out bar, its bottom plate taken down later
+        w3, l3 = sizes[f"xc3{side}"]
+        c3 = Cap(canvas, (w3, l3), spot(d3, w3), row)
+        top_tab(canvas, c3, bar, c3.x1 + 1.0, c3.x2 - 1.0)
+        bottom_tab(canvas, c3, common_bar, c3.x1 + 1.0, c3.x2 - 1.0)
+
+        # collector shunt beside the riser, its top plate up to the top bar
         wp, lp = sizes[f"xcp{side}"]
-        xp = -cp_edge - wp if sign < 0 else cp_edge
-        cp = Cap(canvas, (wp, lp), xp, row)
-        top_tab(canvas, cp, bar, cp.x1 + 1.0, cp.x2 - 1.0)
+        cp = Cap(canvas, (wp, lp), spot(d_cp, wp), hang - lp)
+        top_tab(canvas, cp, common_bar, cp.x1 + 1.0, cp.x2 - 1.0)
         shunts[side] = cp
 
-    span = cp_edge + slot_cp
-    canvas.box("TopMetal2", -span, common, span, common + RF_WIDTH)
-
-    # output DC block on the axis, rfout at the top edge
-    cdc_w, cdc_l = sizes["xcdc"]
-    cdc = Cap(canvas, (cdc_w, cdc_l), -cdc_w / 2, common + RF_WIDTH + TAB_GAP + PLATE_EDGE)
-    reach = min(cdc_w / 2 - 1.0, c3_edge - 2.0)
-    top_tab(canvas, cdc, common_bar, -reach, reach)
-    pad = cdc.y1 + slot_cdc + PLATE_EDGE + TAB_GAP
-    top_edge = pad + RF_WIDTH + TAB_GAP
-    bottom_tab(canvas, cdc, (pad, pad + RF_WIDTH), -RF_WIDTH, RF_WIDTH)
-    canvas.box("TopMetal2", -RF_WIDTH, pad, RF_WIDTH, top_edge)
-    ports["rfout"] = ("TopMetal2", 0.0, top_edge - 1.0)
-
-    # common carried to the top edge beside the DC block, one strap a side
-    strap = max(slot_cdc, cdc_w) / 2 + CAP_GAP
-    for sign in (-1, 1):
-        canvas.box("TopMetal2", sign * strap, common, sign * (strap + RF_WIDTH), top_edge)
-    ports["common"] = ("TopMetal2", -strap - RF_WIDTH / 2, top_edge - 1.0)
-
-    # out bars to the top edge outside the C1 halves, where the coil's ends land
-    riser = span + CAP_GAP
-    landings = {}
-    leads = []
-    for sign, name in ((-1, "out_a"), (1, "out_b")):
-        canvas.box("TopMetal2", sign * inner, base, sign * (riser + RF_WIDTH), base + RF_WIDTH)
+        # out bar, riser and top bar; the coil lands on the riser, Lcell past Cp
+        far = d_cp + wp + PLATE_EDGE + 1.0 + RF_WIDTH
+        canvas.box("TopMetal2", sign * strap[0], bar[0], sign * (riser + RF_WIDTH), bar[1])
         canvas.box("TopMetal2", sign * riser, base, sign * (riser + RF_WIDTH), top_edge)
-        ports[name] = ("TopMetal2", sign * (riser + RF_WIDTH / 2), top_edge - 1.0)
-        landings[name] = pya.DBox(sign * riser, top_edge - 2.0, sign * (riser + RF_WIDTH), top_edge)
-        leads.append(lead(f"{name}_bar", name, riser + RF_WIDTH - inner, RF_WIDTH))
-        leads.append(lead(f"{name}_riser", name, top_edge - base, RF_WIDTH))
-    for side in "ab":
-        leads.append(lead(f"common_strap_{side}", "common", top_edge - common, RF_WIDTH))
-    leads.append(lead("common_bar", "common", 2 * span, RF_WIDTH))
+        canvas.box("TopMetal2", sign * riser, common, sign * far, top_edge)
+        coil = pya.DBox(sign * riser, top_edge - 2.0, sign * (riser + RF_WIDTH), top_edge)
+        cell = pya.DBox(sign * (far - RF_WIDTH), top_edge - 2.0, sign * far, top_edge)
+        landings[name] = [coil, cell]
+        ports[name] = ("TopMetal2", coil.center().x, top_edge - 1.0)
+        extra.append((name, "TopMetal2", cell.center().x, top_edge - 1.0))
+
+        # leads from the last tab on each bar, along the bar to the landing's
+        # centre and up to the edge
+        tab_inner = d_cp + 1.0
+        tab_outer = d_cp + wp - 1.0
+        leads.append(lead(f"{name}_top", name, tab_inner - (riser + RF_WIDTH / 2) + RF_WIDTH / 2, RF_WIDTH))
+        leads.append(lead(f"cell_{side}_tab", f"cell_{side}", (far - RF_WIDTH / 2) - tab_outer + RF_WIDTH / 2,
+                          RF_WIDTH))
+
+    # common bar across the top edge; its landing sits over Cdc's tab
+    span = d3 + max(sizes["xc3a"][0], sizes["xc3b"][0])
+    canvas.box("TopMetal2", -span, common, span, top_edge)
+    landings["common"] = [pya.DBox(-RF_WIDTH / 2, top_edge - 2.0, RF_WIDTH / 2, top_edge)]
+    leads.append(lead("common_tab", "common", RF_WIDTH / 2, RF_WIDTH))
 
     return {
         "landings": landings,
         "leads": leads,
         "ports": ports,
+        "labels": extra,
         "bar": bar,
-        "inner": inner,
-        "outer": riser + RF_WIDTH,
+        "strap_bottom": riso_bar,
+        "outer": d_cp + max(sizes["xcpa"][0], sizes["xcpb"][0]) + PLATE_EDGE + 1.0 + RF_WIDTH,
         "top": top_edge,
         "c1": halves,
         "cp": shunts,
@@ -352,7 +364,7 @@ def load_path(layout):
     return cell, pins, probes, dc
 
 
-def path_transforms(cell, pins, y0):
+def path_transforms(cell, pins, y0, gap):
     """A on the west, its in and out edge facing the axis; B is its mirror image.
 
     The path is flipped upside down when its out pin lies below in, so that out
@@ -361,7 +373,7 @@ def path_transforms(cell, pins, y0):
     bounds = cell.dbbox()
     flip = pins["out"][1].center().y < pins["in"][1].center().y
     shift = y0 + (bounds.top if flip else -bounds.bottom)
-    place_a = pya.DCplxTrans(1.0, 0, flip, pya.DVector(-PATH_GAP / 2 - bounds.right, shift))
+    place_a = pya.DCplxTrans(1.0, 0, flip, pya.DVector(-gap / 2 - bounds.right, shift))
     mirror = pya.DCplxTrans(1.0, 180, True, pya.DVector(0, 0))
     return place_a, mirror * place_a
 
@@ -401,10 +413,11 @@ def route_side(canvas, pins, trans, sign, frame):
     # out up to its bar, in down to the bottom edge
     out = trans * pins["out"][1]
     given = trans * pins["in"][1]
-    if out.bottom - given.top < TM2_SPACE:
-        raise ValueError("the path's out pin must lie above in by the TopMetal2 space")
+    low = min(out.bottom, frame["strap_bottom"])
+    if low - given.top < TM2_SPACE:
+        raise ValueError("the path's out strap must end above in by the TopMetal2 space")
     strap = (inner, inner - sign * RF_WIDTH)
-    canvas.box("TopMetal2", strap[0], out.bottom, strap[1], frame["base"] + RF_WIDTH)
+    canvas.box("TopMetal2", strap[0], low, strap[1], frame["base"] + RF_WIDTH)
     canvas.box("TopMetal2", strap[0], 0.0, strap[1], given.top)
     for pin in (out, given):
         canvas.box("TopMetal2", pin.center().x, pin.bottom, strap[1], pin.top)
@@ -477,7 +490,8 @@ def main():
     path_cell, pins, probes, path_dc = load_path(layout)
     bus_y = [RING_WIDTH + 2.0 + index * BUS_PITCH for index in range(len(BUS_NETS))]
     y0 = bus_y[-1] + BUS_WIDTH + 4.0
-    place_a, place_b = path_transforms(path_cell, pins, y0)
+    gap = path_gap(combiner_sizes)
+    place_a, place_b = path_transforms(path_cell, pins, y0, gap)
     for trans in (place_a, place_b):
         top.insert(pya.DCellInstArray(path_cell.cell_index(), trans))
     bounds = path_cell.dbbox()
@@ -485,14 +499,15 @@ def main():
 
     # combiner over the paths
     base = corner.top + TM2_SPACE
-    combiner = draw_combiner(canvas, combiner_sizes, base)
+    combiner = draw_combiner(canvas, combiner_sizes, base, gap)
     channel = PIN_ZONE + 1.0 + len(TRUNK_NETS) * TRUNK_PITCH + 1.0
     half = max(-corner.left + channel, combiner["outer"] + CAP_GAP) + RING_WIDTH
     height = combiner["top"]
 
     # paths routed
     frame = {"half": half, "bus_y": bus_y, "ports": dict(combiner["ports"]), "pins": [],
-             "bounds": bounds, "base": base, "trunks": {net: [] for net in BUS_NETS}}
+             "bounds": bounds, "base": base, "strap_bottom": combiner["strap_bottom"],
+             "trunks": {net: [] for net in BUS_NETS}}
     route_side(canvas, pins, place_a, -1, frame)
     route_side(canvas, pins, place_b, 1, frame)
     ports = frame["ports"]
@@ -526,7 +541,7 @@ def main():
     canvas.stack("Metal2", "Metal3", -4.0, vcc_bus, -2.0, vcc_bus + BUS_WIDTH)
 
     # vcc pin on TopMetal2 at the bottom edge, nbias down to it on Metal3
-    stub = corner.left + PATH_GAP
+    stub = corner.left + VCC_STUB
     canvas.box("TopMetal2", stub - VCC_PIN / 2, 0.0, stub + VCC_PIN / 2, vcc_bus + BUS_WIDTH)
     canvas.stack("Metal2", "TopMetal2", stub - VCC_PIN / 2, vcc_bus, stub + VCC_PIN / 2, vcc_bus + BUS_WIDTH)
     ports["vcc"] = ("TopMetal2", stub, 1.0)
@@ -552,6 +567,8 @@ def main():
 
     # labels, ports and the probed inner nets
     for name, (layer, x, y) in ports.items():
+        canvas.label(name, layer, x, y)
+    for name, layer, x, y in combiner["labels"]:
         canvas.label(name, layer, x, y)
     for name, layer, x1, y1, x2, y2 in frame["pins"]:
         if name == "gnd":
@@ -597,11 +614,14 @@ def dc_sidecar(path_dc, transforms, divider_taps, pins, combiner):
     pin_list = [{"name": name, "layer": layer, "box": rounded(pya.DBox(x1, y1, x2, y2))}
                 for name, layer, x1, y1, x2, y2 in pins]
     pin_list += [{"name": name, "layer": "TopMetal2", "box": rounded(area)}
-                 for name, area in combiner["landings"].items()]
+                 for name, areas in combiner["landings"].items() for area in areas]
 
+    # each CB base has its own path to the bypass sheet; the two run in parallel
     leads = list(combiner["leads"])
     for side in "ab":
-        leads.append(lead(f"{side}_cb_bypass", f"vcas_{side}", *unit_cell.CB_BYPASS_LEAD, layer="Metal4"))
+        for base in (1, 2):
+            for segment, layer, length, width in unit_cell.CB_BYPASS_LEADS:
+                leads.append(lead(f"{side}_cb{base}_{segment}", f"vcas_{side}", length, width, layer=layer))
 
     drops = [{"name": f"qref_{side}",
               "from": [f"{side}_qref1_ground", f"{side}_qref2_ground"],

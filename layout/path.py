@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GAP       = 3.0                                            # mirror to cell
 CELL_X    = bias_mirror.WIDTH + GAP
 MIRROR_Y  = unit_cell.Y_CE - bias_mirror.Q_ORIGIN[1]
-TOP       = max(unit_cell.Y_CB_CAPS + 29.2, MIRROR_Y + bias_mirror.HEIGHT)
+TOP       = max(unit_cell.TOP_EDGE, MIRROR_Y + bias_mirror.HEIGHT)
 BOTTOM    = -1.5
 
 

@@ -18,8 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 
 # The CE devices sit in two columns on the west edge, each CE under its own CB
-# and over its own emitter resistor. The caps fill the rest: cin above the
-# devices, cbias to the east, cb above cin.
+# and over its own emitter resistor. The caps fill the rest: cb right above
+# the band, where each CB base rises into it, cin above cb, cbias to the east.
 COLUMN     = 24.0      # pitch of the two device columns
 NPN_X      = 3.35      # npn13G2 origin from its column's west edge
 Y_RES_LOW  = 2.52      # lower emitter resistor half (mirrored)
@@ -28,9 +28,11 @@ Y_CE       = 8.6       # npn13G2 origins
 Y_CB       = 16.1
 Y_TAP_TOP  = 20.3
 Y_BAND     = 21.8      # ballast resistors and bias feed
-Y_CIN      = 25.5
+CB_STACK   = (22.7, 24.35)  # each CB base's stack up to TopMetal1, clear of biasf
+Y_CB_CAPS  = 24.65     # CB-base bypass row, its Metal5 0.3 um over the stacks
+Y_CIN      = Y_CB_CAPS + 30.7    # input caps, a row above
 X_CIN      = 3.0
-Y_CB_CAPS  = 59.2
+TOP_EDGE   = Y_CIN + 32.2
 X_CBIAS    = 73.0
 X_DAMP     = 50.0
 GROUND_TOP = 12.4      # ground sheet over the CE pair, Metal4 to TopMetal1
@@ -39,8 +41,13 @@ OUT_TM1    = 14.1      # and its TopMetal1, a TopMetal1 space above the ground
 ISLANDS    = 5         # ground islands in each emitter sheet
 ISLAND     = 2.0
 
-# CB base to its bypass caps on the Metal4 riser, length and width
-CB_BYPASS_LEAD = (Y_CB_CAPS + 7.0 - (Y_BAND - 1.2), 1.8)
+# CB base to its bypass caps, one path a base: the Metal2 riser from the base
+# contact to the band, then the stack and TopMetal1 sheet to the MIM edge
+CB_BYPASS_LEADS = [
+    # segment  layer     length                                width
+    ("riser",  "Metal2", (Y_BAND - 0.3) - (Y_CB - 0.8),         1.9),
+    ("stack",  "Metal3", (Y_CB_CAPS + 0.6) - (Y_BAND - 0.3),    1.9),
+]
 
 # npn13G2 Nx=10 rails in its own coordinates
 BASE_RAIL  = (-1.26, -1.02)
@@ -157,6 +164,10 @@ def build(layout, name="unit_cell", labels=True):
         dv.rect(cell, "Metal2", box(vcas_x[0], Y_CB - 1.5, vcas_x[1], Y_BAND - 0.3))
         dv.via_stack(cell, box(vcas_x[0], Y_BAND - 1.2, vcas_x[1], Y_BAND - 0.3), "Metal2", "Metal3")
 
+        # straight up into the bypass sheet; Metal4 starts above the biasf line
+        dv.rect(cell, "Metal3", box(vcas_x[0], Y_BAND - 1.2, vcas_x[1], CB_STACK[1]))
+        dv.via_stack(cell, box(vcas_x[0], CB_STACK[0], vcas_x[1], CB_STACK[1]), "Metal3", "TopMetal1")
+
         probes[f"emit{k + 1}"] = ("Metal3", emit_sheet.center())
         probes[f"base{k + 1}"] = ("Metal2", box(base_x[0], Y_CE, base_x[1], Y_CB).center())
         if k == 0:
@@ -196,19 +207,21 @@ def build(layout, name="unit_cell", labels=True):
     dv.rect(cell, "Metal5", box(X_CBIAS, -1.5, east, 0.6))
     gnd_pin = box(0.0, -1.5, 2.0, -0.2)
 
-    # vcas strap, west riser and bypass caps
+    # vcas strap and the west feed, which the path carries on to its edge
     dv.rect(cell, "Metal3", box(0.0, Y_BAND - 1.2, COLUMN + NPN_X - 1.3, Y_BAND - 0.3))
     dv.via_stack(cell, box(0.2, Y_BAND - 1.2, 2.0, Y_BAND - 0.3), "Metal3", "Metal4")
-    dv.rect(cell, "Metal4", box(0.2, Y_BAND - 1.2, 2.0, Y_CB_CAPS + 7.0))
-    dv.via_stack(cell, box(0.2, Y_CB_CAPS + 5.0, 2.0, Y_CB_CAPS + 7.0), "Metal4", "TopMetal1")
-    dv.rect(cell, "TopMetal1", box(0.2, Y_CB_CAPS + 5.0, X_CIN + 2.0, Y_CB_CAPS + 7.0))
+    dv.rect(cell, "Metal4", box(0.2, Y_BAND - 1.2, 2.0, CB_STACK[1]))
+    vcas_pin = box(0.2, Y_BAND - 1.2, 2.0, Y_BAND + 1.0)
+
+    # CB-base bypass over both CB bases, top plates on one TopMetal1 sheet
     dv.place(cell, cb, um(X_CIN + 0.6), um(Y_CB_CAPS + 0.6))
     dv.place(cell, cb, um(X_CIN + 31.8), um(Y_CB_CAPS + 0.6))
+    dv.rect(cell, "TopMetal1", box(0.2, CB_STACK[0], X_CIN + 59.8, Y_CB_CAPS + 2.1))
     dv.rect(cell, "TopMetal1", box(X_CIN + 28.0, Y_CB_CAPS + 10.0, X_CIN + 32.6, Y_CB_CAPS + 15.0))
-    dv.rect(cell, "Metal5", box(X_CIN + 29.0, Y_CB_CAPS + 10.0, X_CIN + 31.6, Y_CB_CAPS + 15.0))
-    dv.rect(cell, "Metal5", box(X_CIN + 60.0, Y_CB_CAPS + 1.0, X_CBIAS + 2.0, Y_CB_CAPS + 3.0))
-    dv.rect(cell, "Metal5", box(X_CBIAS, 52.0, X_CBIAS + 2.0, Y_CB_CAPS + 3.0))
-    vcas_pin = box(0.2, Y_BAND - 1.2, 2.0, Y_BAND + 1.0)
+
+    # bottom plates joined and laid onto cbias's, which sits on the ground bus
+    dv.rect(cell, "Metal5", box(X_CIN + 29.0, Y_CB_CAPS + 1.0, X_CIN + 31.6, Y_CB_CAPS + 28.0))
+    dv.rect(cell, "Metal5", box(X_CIN + 60.0, Y_CB_CAPS + 1.0, X_CBIAS + 2.0, 52.0))
 
     # ballast, isolation resistor and the biasf feed on Metal4
     biasf_y = (Y_BAND + 0.13, Y_BAND + 0.53)
