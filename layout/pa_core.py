@@ -175,11 +175,10 @@ def path_gap(sizes):
 def draw_combiner(canvas, sizes, base, gap):
     """Combiner over the cells, its bars and landings on TopMetal2.
 
-    The out bars leave the paths' out straps at base and turn up at risers to
-    the top edge, which the common bar forms. Cdc hangs from the common bar on
-    the axis, between the out straps, and C2 and Riso sit under it, so the
-    cap row between the bars holds only C1 and C3. Each Cp hangs from the top
-    of its riser, where the coil end and its Lcell land.
+    Cdc hangs from the common bar, which is the top edge, with C2 and Riso
+    under it between the out straps, so the row between the bars holds only
+    C1 and C3 and the risers stay short. Each Cp hangs from the top of its
+    riser, where the coil end and the Lcell land.
     """
     need(sizes, ["xc1a", "xc1b", "xc2", "xc3a", "xc3b", "xcdc", "xcpa", "xcpb", "xriso"], COMBINER)
     ports = {}
@@ -200,7 +199,7 @@ def draw_combiner(canvas, sizes, base, gap):
     top_tab(canvas, cdc, common_bar, -cdc_w / 2 + 1.0, cdc_w / 2 - 1.0)
     canvas.box("Metal5", -RF_WIDTH / 2, cdc.y2, RF_WIDTH / 2, top_edge)
     ports["rfout"] = ("Metal5", 0.0, top_edge - 1.0)
-    ports["common"] = ("TopMetal2", 0.0, top_edge - 3.0)
+    ports["common"] = ("TopMetal2", 0.0, top_edge - 1.0)
 
     # C2 under Cdc, a plate to each out strap
     c2_w, c2_l = sizes["xc2"]

@@ -236,3 +236,78 @@ def test_kelvin_strap_carries_no_other_ground(drawn_core):
         assert not (reached[0] & db.Region(ground)).is_empty()
         for region in reached:
             assert (region & db.Region(mirror_bus)).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# RF leads, landings and labels
+# ----------------------------------------------------------------------------
+
+LEAD_NETS = {"out_a", "out_b", "cell_a", "cell_b", "common", "vcas_a", "vcas_b"}
+
+# longest lead from the last capacitor tab to a landing, um
+LEAD_LIMITS = {"out": 40.0, "cell": 20.0, "common": 30.0}
+
+
+def other_side(name):
+    swap = {"a": "b", "b": "a"}
+    return "_".join(swap.get(word, word) for word in name.split("_"))
+
+
+def test_leads_cover_every_net_and_mirror(drawn_core):
+    _, _, sidecar = drawn_core
+    leads = {lead["name"]: lead for lead in sidecar["leads"]}
+    assert len(leads) == len(sidecar["leads"])
+    for lead in leads.values():
+        assert set(lead) == {"name", "net", "layer", "length_um", "width_um"}
+        assert lead["layer"] in dv.METALS, lead["name"]
+    assert {lead["net"] for lead in leads.values()} == LEAD_NETS
+    for name, lead in leads.items():
+        twin = leads[other_side(name)]
+        assert twin["net"] == other_side(lead["net"])
+        for key in ("layer", "length_um", "width_um"):
+            assert twin[key] == lead[key], name
+
+
+def test_leads_are_short(drawn_core):
+    _, _, sidecar = drawn_core
+    totals = {}
+    for lead in sidecar["leads"]:
+        totals[lead["net"]] = totals.get(lead["net"], 0.0) + lead["length_um"]
+    for net, total in totals.items():
+        kind = net.split("_")[0]
+        if kind in LEAD_LIMITS:
+            assert total <= LEAD_LIMITS[kind], net
+
+    # each CB base reaches its bypass within 10 um
+    paths = {}
+    for lead in sidecar["leads"]:
+        if lead["net"].startswith("vcas"):
+            base = "_".join(lead["name"].split("_")[:2])
+            paths[base] = paths.get(base, 0.0) + lead["length_um"]
+    assert sorted(paths) == ["a_cb1", "a_cb2", "b_cb1", "b_cb2"]
+    assert max(paths.values()) <= 10.0
+
+
+def labels(layout, top):
+    found = {}
+    for name in dv.METALS:
+        index = layout.find_layer(dv.LAYERS[name][0], 25)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append((name, shape.text.trans.disp))
+    return found
+
+
+def test_ports_and_landings_are_labelled(drawn_core):
+    layout, top, sidecar = drawn_core
+    found = labels(layout, top)
+    for port in ("in_a", "in_b", "out_a", "out_b", "common", "rfout", "ena", "enb", "nbias", "vcc", "gnd"):
+        assert port in found, port
+    for pin in sidecar["pins"]:
+        if pin["name"] in ("out_a", "out_b", "common"):
+            area = um_box(pin["box"])
+            assert any(layer == pin["layer"] and area.contains(point)
+                       for layer, point in found[pin["name"]]), pin
+    assert len([pin for pin in sidecar["pins"] if pin["name"] == "out_a"]) == 2
