@@ -4,8 +4,8 @@
 *
 * This file is typed out by design/combiner.py. Change the script and
 * write it again. The values hold only with coupled_coil
-* lx=0.669n k=0.55, an inductor_q10 Lfeed of l=3.000n at common
-* and Lcell of l=0.893n at each collector, as output_inductors.spice has them.
+* lx=0.791n k=0.55, an inductor_q10 Lfeed of l=3.000n at common
+* and Lcell of l=0.875n at each collector, as output_inductors.spice has them.
 * Wire loads come from the extracted core and are left out here.
 
 .subckt combiner common out_a out_b rfout gnd
@@ -15,11 +15,11 @@ xcpa  out_a  gnd    cap_cmim w=27.80u l=27.80u       ; 1163.7 fF, collector shun
 xcpb  out_b  gnd    cap_cmim w=27.80u l=27.80u       ; 1163.7 fF, collector shunt, less the port load
 
 * shunt at the common port
-xc1a  common gnd    cap_cmim w=16.05u l=16.05u       ;  389.0 fF, half of C1, match shunt with Lfeed absorbed
-xc1b  common gnd    cap_cmim w=16.05u l=16.05u       ;  389.0 fF, other half, mirrored about the axis
+xc1a  common gnd    cap_cmim w=16.10u l=16.10u       ;  391.4 fF, half of C1, match shunt with Lfeed absorbed
+xc1b  common gnd    cap_cmim w=16.10u l=16.10u       ;  391.4 fF, other half, mirrored about the axis
 
 * odd-mode resonator
-xc2   out_a  out_b  cap_cmim w=27.80u l=27.80u       ; 1163.7 fF, CB plus the coil resonator
+xc2   out_a  out_b  cap_cmim w=28.80u l=28.80u       ; 1248.8 fF, CB plus the coil resonator
 
 * second-harmonic trap
 xc3a  out_a  common cap_cmim w=11.60u l=11.60u       ;  203.7 fF, trap with the branch L3 at 10 GHz

@@ -74,9 +74,23 @@ RISO_L        = 1.27          # um
 # ends, cell_a and cell_b to each Lcell, common to the coil's common end and
 # Lfeed. The CB-base bypass leads (vcas_a, vcas_b) lie inside the core.
 LEADS = (
-    ("a_out_riser",   "out_a",  "TopMetal2", 128.4, 6.0),
-    ("b_out_riser",   "out_b",  "TopMetal2", 128.4, 6.0),
-    ("common_strap",  "common", "TopMetal2",  80.2, 6.0),
+    ("out_a_top",     "out_a",  "TopMetal2", 11.0,  6.0),
+    ("cell_a_tab",    "cell_a", "TopMetal2",  8.6,  6.0),
+    ("out_a_riser",   "out_a",  "TopMetal2", 31.25, 6.0),
+    ("cell_a_riser",  "cell_a", "TopMetal2", 31.25, 6.0),
+    ("out_b_top",     "out_b",  "TopMetal2", 11.0,  6.0),
+    ("cell_b_tab",    "cell_b", "TopMetal2",  8.6,  6.0),
+    ("out_b_riser",   "out_b",  "TopMetal2", 31.25, 6.0),
+    ("cell_b_riser",  "cell_b", "TopMetal2", 31.25, 6.0),
+    ("common_tab",    "common", "TopMetal2",  3.0,  6.0),
+    ("a_cb1_riser",   "vcas_a", "Metal2",     6.2,  1.9),
+    ("a_cb1_stack",   "vcas_a", "Metal3",     3.75, 1.9),
+    ("a_cb2_riser",   "vcas_a", "Metal2",     6.2,  1.9),
+    ("a_cb2_stack",   "vcas_a", "Metal3",     3.75, 1.9),
+    ("b_cb1_riser",   "vcas_b", "Metal2",     6.2,  1.9),
+    ("b_cb1_stack",   "vcas_b", "Metal3",     3.75, 1.9),
+    ("b_cb2_riser",   "vcas_b", "Metal2",     6.2,  1.9),
+    ("b_cb2_stack",   "vcas_b", "Metal3",     3.75, 1.9),
 )
 LEAD_ROLES = {"out_a": ("out", "a"), "out_b": ("out", "b"), "cell_a": ("cell", "a"),
               "cell_b": ("cell", "b"), "common": ("common", None),
@@ -125,19 +139,24 @@ def bar_inductance(length, width, thickness):
 def lead_values(leads=LEADS):
     """Series inductance (H) and resistance (ohm) of each kind of lead.
 
-    Segments of one net add in series; the mutual inductance between segments
-    at right angles is zero and is left out between collinear ones. The model
-    is symmetric, so side B must repeat side A.
+    A segment's path is its name less the last word (out_a_top and
+    out_a_riser are one path). Segments of a path add in series, with no
+    mutual inductance between them, and the paths of one net in parallel.
+    The model is symmetric, so side B must repeat side A.
     """
-    sides = {}
+    paths = {}
     for name, net, layer, length, width in leads:
         if net not in LEAD_ROLES:
             raise ValueError(f"lead {name} on net {net}, which the model does not hold")
         if layer not in METAL_THICKNESS:
             raise ValueError(f"lead {name} on {layer}, which has no thickness here")
-        total = sides.setdefault(LEAD_ROLES[net], [0.0, 0.0])
-        total[0] += bar_inductance(length, width, METAL_THICKNESS[layer])
-        total[1] += METAL_SHEET[layer] * length / width
+        path = paths.setdefault(net, {}).setdefault(name.rsplit("_", 1)[0], [0.0, 0.0])
+        path[0] += bar_inductance(length, width, METAL_THICKNESS[layer])
+        path[1] += METAL_SHEET[layer] * length / width
+    sides = {}
+    for net, found in paths.items():
+        sides[LEAD_ROLES[net]] = [1 / sum(1 / path[index] for path in found.values())
+                                  for index in (0, 1)]
     values = {}
     for role in ("out", "cell", "common", "bypass"):
         side_a = sides.get((role, "a"), sides.get((role, None), [0.0, 0.0]))

@@ -275,6 +275,14 @@ def draw_combiner(canvas, sizes, base, gap):
         leads.append(lead(f"cell_{side}_tab", f"cell_{side}", (far - RF_WIDTH / 2) - tab_outer + RF_WIDTH / 2,
                           RF_WIDTH))
 
+        # The riser, centre to centre of its bars, lies between C2, C3 and the
+        # collectors below and Cp, the coil and Lcell above. The model gives
+        # both the coil's and Lcell's path all of it, which leaves out the
+        # share of their currents in it.
+        climb = (common + top_edge) / 2 - (bar[0] + bar[1]) / 2
+        leads.append(lead(f"{name}_riser", name, climb, RF_WIDTH))
+        leads.append(lead(f"cell_{side}_riser", f"cell_{side}", climb, RF_WIDTH))
+
     # common bar across the top edge; its landing sits over Cdc's tab
     span = d3 + max(sizes["xc3a"][0], sizes["xc3b"][0])
     canvas.box("TopMetal2", -span, common, span, top_edge)

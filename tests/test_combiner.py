@@ -126,11 +126,12 @@ def test_trap_follows_the_design_frequency():
 # Drawn leads
 # ----------------------------------------------------------------------------
 
-LEADS = (("a_riser", "out_a", "TopMetal2", 60.0, 6.0), ("a_bar", "out_a", "TopMetal2", 20.0, 6.0),
-         ("b_riser", "out_b", "TopMetal2", 60.0, 6.0), ("b_bar", "out_b", "TopMetal2", 20.0, 6.0),
+LEADS = (("out_a_riser", "out_a", "TopMetal2", 60.0, 6.0), ("out_a_bar", "out_a", "TopMetal2", 20.0, 6.0),
+         ("out_b_riser", "out_b", "TopMetal2", 60.0, 6.0), ("out_b_bar", "out_b", "TopMetal2", 20.0, 6.0),
          ("a_tab", "cell_a", "TopMetal2", 15.0, 6.0), ("b_tab", "cell_b", "TopMetal2", 15.0, 6.0),
          ("strap", "common", "TopMetal2", 40.0, 6.0),
-         ("a_bypass", "vcas_a", "Metal4", 8.0, 4.0), ("b_bypass", "vcas_b", "Metal4", 8.0, 4.0))
+         ("a_cb1_riser", "vcas_a", "Metal4", 8.0, 4.0), ("a_cb2_riser", "vcas_a", "Metal4", 8.0, 4.0),
+         ("b_cb1_riser", "vcas_b", "Metal4", 8.0, 4.0), ("b_cb2_riser", "vcas_b", "Metal4", 8.0, 4.0))
 
 
 def test_bar_inductance_known_answer():
@@ -147,7 +148,8 @@ def test_lead_segments_add_per_net():
     assert totals["out"][1] == pytest.approx(0.011 * 80 / 6, rel=1e-12)
     assert totals["cell"][0] == pytest.approx(combiner.bar_inductance(15, 6, 3), rel=1e-12)
     assert totals["common"][0] == pytest.approx(combiner.bar_inductance(40, 6, 3), rel=1e-12)
-    assert totals["bypass"][0] == pytest.approx(combiner.bar_inductance(8, 4, 0.49), rel=1e-12)
+    # two bypass paths side by side
+    assert totals["bypass"][0] == pytest.approx(combiner.bar_inductance(8, 4, 0.49) / 2, rel=1e-12)
 
 
 @pytest.mark.parametrize("side", ["a", "b"])
@@ -191,8 +193,8 @@ def write_sidecar(path, leads):
 
 def test_drawn_leads_compare_with_the_model(tmp_path):
     combiner.check_leads(write_sidecar(tmp_path / "dc.json", LEADS), LEADS)
-    longer = (("a_riser", "out_a", "TopMetal2", 61.0, 6.0),) + LEADS[1:]
-    with pytest.raises(ValueError, match="a_riser"):
+    longer = (("out_a_riser", "out_a", "TopMetal2", 61.0, 6.0),) + LEADS[1:]
+    with pytest.raises(ValueError, match="out_a_riser"):
         combiner.check_leads(write_sidecar(tmp_path / "dc.json", longer), LEADS)
     with pytest.raises(ValueError, match="not drawn"):
         combiner.check_leads(write_sidecar(tmp_path / "dc.json", LEADS[:-1]), LEADS)
@@ -204,7 +206,7 @@ def test_missing_or_garbled_sidecar_raises(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         combiner.check_leads(tmp_path / "none.json", LEADS)
     garbled = tmp_path / "dc.json"
-    garbled.write_text('{"cell": "pa_core", "leads": [{"name": "a_riser"}]}')
+    garbled.write_text('{"cell": "pa_core", "leads": [{"name": "out_a_riser"}]}')
     with pytest.raises(ValueError, match="unreadable"):
         combiner.check_leads(garbled, LEADS)
 
