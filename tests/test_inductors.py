@@ -104,7 +104,7 @@ def test_placed_coil_is_the_designed_one():
 
 def placed_cell_resonators():
     body = re.search(r"\.subckt output_inductors.*?\.ends", PLACED.read_text(), re.S).group(0)
-    return re.findall(r"^xlc[ab]\s+out_[ab]\s+lcell_[ab]\s+inductor_q10\s+(.*)$", body, re.M)
+    return re.findall(r"^xlc[ab]\s+cell_[ab]\s+lcell_[ab]\s+inductor_q10\s+(.*)$", body, re.M)
 
 
 def test_placed_cell_resonators_are_the_designed_ones(tmp_path):
