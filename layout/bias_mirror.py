@@ -40,6 +40,7 @@ Q_X      = (X_EAST + 20.6, X_EAST + 28.0)   # xq1 and xq2 npn13G2 origins
 Q_Y      = 8.5
 RE_Y     = 2.45                  # xre1 and xre2 origins, ground heads low
 KELVIN   = (1.6, 3.25)           # Metal2 and Metal3 strap to the cell's emitter ground
+KELVIN_TOP = 10.1                # its Metal3 over the Qref pair, under xq1's collector stack
 XRB_X    = X_EAST + 11.0         # xrb, upright, base head low and bias head under the bias strap
 XRB_Y    = 6.2
 Q_ORIGIN = (Q_X[0], Q_Y)
@@ -166,6 +167,7 @@ def build(layout, name="bias_mirror", labels=True):
     npn = dv.device(layout, "npn13G2", Nx=1)
     qy = Q_Y
     kelvin = dv.via_stack(cell, box(Q_X[0] - 3.0, KELVIN[0], WIDTH, KELVIN[1]), "Metal2", "Metal3")
+    dv.rect(cell, "Metal3", box(Q_X[0] - 3.0, KELVIN[0], WIDTH, KELVIN_TOP))
     for index, qx in enumerate(Q_X, start=1):
         dv.place(cell, npn, um(qx), um(qy))
         dv.place(cell, xre, um(qx - 3.0), um(RE_Y))

@@ -22,6 +22,7 @@ CELL_X    = bias_mirror.WIDTH + GAP
 MIRROR_Y  = unit_cell.Y_CE - bias_mirror.Q_ORIGIN[1]
 TOP       = max(unit_cell.TOP_EDGE, MIRROR_Y + bias_mirror.HEIGHT)
 BOTTOM    = -1.5
+KELVIN_REACH = 1.3                                         # strap's east end in the cell, clear of its emitter
 
 
 def shifted(entry, dx, dy):
@@ -66,11 +67,12 @@ def build(layout, name="path", labels=False):
     dv.rect(cell, "Metal2", dv.db.Box(um(x0), bias_in.bottom, bias_in.right, bias_in.top))
 
     # Kelvin strap from the Qref resistors across the gap to the west end of
-    # the cell's first emitter ground
-    low, high = (MIRROR_Y + y for y in bias_mirror.KELVIN)
+    # the cell's first emitter ground, as tall as the mirror's Metal3 part
+    low = MIRROR_Y + bias_mirror.KELVIN[0]
+    high = MIRROR_Y + bias_mirror.KELVIN_TOP
     for metal in ("Metal2", "Metal3"):
-        dv.rect(cell, metal, box(bias_mirror.WIDTH - 1.0, low, CELL_X + 1.0, high))
-    dv.via_array(cell, "Via2", box(bias_mirror.WIDTH + 0.5, low, CELL_X - 0.5, high))
+        dv.rect(cell, metal, box(bias_mirror.WIDTH - 1.0, low, CELL_X + KELVIN_REACH, high))
+    dv.via_array(cell, "Via2", box(bias_mirror.WIDTH + 0.5, low, CELL_X + KELVIN_REACH, high))
 
     # ground sheet on TopMetal2 over the mirror and the cell's CE pairs
     _, sheet = shifted(unit_pins["ground"], CELL_X, 0)

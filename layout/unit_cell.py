@@ -40,6 +40,8 @@ OUT_LOW    = 13.0      # out sheet over the CB pair, Metal3 to Metal5
 OUT_TM1    = 14.1      # and its TopMetal1, a TopMetal1 space above the ground
 ISLANDS    = 5         # ground islands in each emitter sheet
 ISLAND     = 2.0
+HEAD_SPACE = 0.27      # Metal2 and Metal3 ground band to the emitter head rows
+EMIT_LOW   = 0.1       # emitter sheet bottom, clear of the ground bus
 
 # CB base to its bypass caps, one path a base: the Metal2 riser from the base
 # contact to the band, then the stack and TopMetal1 sheet to the MIM edge
@@ -102,13 +104,18 @@ def build(layout, name="unit_cell", labels=True):
         # A's west end takes the mirror's Kelvin strap.
         gnd_strip = box(contacts[0], Y_RES_LOW + 0.13, contacts[1], Y_RES_HIGH - 0.13)
         dv.via_stack(cell, gnd_strip, "Metal1", "Metal2")
+        band = ground_band()
+        dv.rect(cell, "Metal2", box(contacts[0], band[0], contacts[1], band[1]))
         if k == 0:
-            dv.rect(cell, "Metal2", box(west + 0.1, Y_RES_LOW + 0.13, contacts[0] + 0.1, Y_RES_HIGH - 0.13))
+            dv.rect(cell, "Metal2", box(west + 0.1, band[0], contacts[0] + 0.1, band[1]))
+
+        # The islands fill the Metal2 band, four via rows high, because the
+        # via drop of the islands carries each cell's whole emitter current.
         pitch = (contacts[1] - contacts[0]) / ISLANDS
         islands = dv.db.Region()
         for index in range(ISLANDS):
             x = contacts[0] + (index + 0.5) * pitch - ISLAND / 2
-            island = box(x, Y_RES_LOW + 0.13, x + ISLAND, Y_RES_HIGH - 0.13)
+            island = box(x, band[0], x + ISLAND, band[1])
             dv.via_stack(cell, island, "Metal2", "Metal4")
             islands.insert(island)
 
@@ -117,8 +124,11 @@ def build(layout, name="unit_cell", labels=True):
         dv.via_stack(cell, box(contacts[0], Y_RES_HIGH + 0.69, contacts[1], Y_RES_HIGH + 1.09), "Metal1", "Metal3")
         emit_strip = npn_rect(CORE_X[0], EMIT_STRIP[0], CORE_X[1], EMIT_STRIP[1], nx, Y_CE)
         dv.via_stack(cell, emit_strip, "Metal2", "Metal3")
-        emit_sheet = box(contacts[0], Y_RES_LOW - 1.09, contacts[1], Y_CE + EMIT_STRIP[1])
+        # The sheet reaches down to the ground bus's space, so the lower head
+        # row is fed along its length and not only through the island gaps.
+        emit_sheet = box(contacts[0], EMIT_LOW, contacts[1], Y_CE + EMIT_STRIP[1])
         sheet = dv.db.Region(emit_sheet) - islands.sized(um(0.3))
+        emit_label = box(contacts[0], Y_RES_LOW - 1.09, contacts[1], Y_CE + EMIT_STRIP[1]).center()
         metal3 = cell.shapes(dv.layer(layout, "Metal3"))
         for polygon in sheet.each():
             metal3.insert(polygon)
@@ -168,7 +178,7 @@ def build(layout, name="unit_cell", labels=True):
         dv.rect(cell, "Metal3", box(vcas_x[0], Y_BAND - 1.2, vcas_x[1], CB_STACK[1]))
         dv.via_stack(cell, box(vcas_x[0], CB_STACK[0], vcas_x[1], CB_STACK[1]), "Metal3", "TopMetal1")
 
-        probes[f"emit{k + 1}"] = ("Metal3", emit_sheet.center())
+        probes[f"emit{k + 1}"] = ("Metal3", emit_label)
         probes[f"base{k + 1}"] = ("Metal2", box(base_x[0], Y_CE, base_x[1], Y_CB).center())
         if k == 0:
             probes["mid"] = ("Metal3", mid_sheet.center())
@@ -264,6 +274,11 @@ def build(layout, name="unit_cell", labels=True):
 
 def contacts_west(k):
     return k * COLUMN + 1.8
+
+
+def ground_band():
+    """Metal2 and Metal3 of the emitter ground between the head rows, in um."""
+    return (Y_RES_LOW - 0.69 + HEAD_SPACE, Y_RES_HIGH + 0.69 - HEAD_SPACE)
 
 
 # ----------------------------------------------------------------------------

@@ -237,6 +237,13 @@ def test_kelvin_strap_carries_no_other_ground(drawn_core):
         for region in reached:
             assert (region & db.Region(mirror_bus)).is_empty()
 
+        # the only way up to the Metal4 ground sheet is through the cell's
+        # own ground islands, inside the span of its emitter ground strip
+        via3 = db.Region(top.begin_shapes_rec(layout.find_layer(*dv.LAYERS["Via3"])))
+        strip = db.Region(db.Box(ground.left, ground.bottom - dv.um(2.0), ground.right, ground.top + dv.um(2.0)))
+        assert not (via3 & reached[2]).is_empty()
+        assert (via3 & reached[2] - strip).is_empty()
+
 
 # ----------------------------------------------------------------------------
 # RF leads, landings and labels
