@@ -21,7 +21,7 @@ The signal path is shown below.
  VCC pad --bond wire-- VCC --[supply_bypass: damped cap_cmim bank]-- gnd
 ```
 
-The blocks are listed in the next table, one file each under circuits/ and rtl/. pa_core is drawn (layout/pa_core.py) and is simulated as its extracted netlist with capacitance. The inductor models, input_match, bias_ref, the detector and supply_bypass stay schematic. pa_ctrl goes through the kit's stock OpenROAD flow, and its routed netlist runs in ngspice's d_cosim with Icarus. model/pa_driver.va is a Verilog-A model of the RF path.
+The blocks are listed in the next table, one file each under circuits/ and rtl/. pa_core (layout/pa_core.py) and supply_bypass (layout/supply_bypass.py) are drawn and are simulated as their extracted netlists with capacitance. The inductor models, input_match, bias_ref and the detector stay schematic. pa_ctrl goes through the kit's stock OpenROAD flow, and its routed netlist runs in ngspice's d_cosim with Icarus. model/pa_driver.va is a Verilog-A model of the RF path.
 
 | block | ports | contents |
 |---|---|---|
@@ -30,15 +30,15 @@ The blocks are listed in the next table, one file each under circuits/ and rtl/.
 | pa_ctrl | clk rst_n ena enb test en_a en_b step[1:0] sample | enable register and test sequencer, rtl/pa_ctrl.sv |
 | pa_core | in_a in_b out_a out_b common rfout ena enb nbias vcc gnd | drawn core: two unit_cell, two bias_mirror, vcas_divider, combiner |
 | unit_cell | in bias vcas out gnd | npn13G2 CE under CB, 14 mA |
-| bias_mirror | nbias en bias vcc gnd | beta-helper mirror with NMOS enable switches |
+| bias_mirror | nbias en bias vcc gnd | beta-helper mirror with two Qref instances and NMOS enable switches |
 | bias_ref | nbias vcc gnd | always-on reference with start-up and a compensated Vgs/R servo |
 | vcas_divider | vcc vcas gnd | cascode base divider |
 | combiner | common out_a out_b rfout gnd | collector shunts Cpa and Cpb, C1 halves, C2, C3a, C3b, Cdc, Riso, typed out by design/combiner.py |
-| output_inductors | out_a out_b common vcc gnd | coupled coil (k 0.55), Lfeed (3.0 nH), and an Lcell (0.893 nH) with its 10 pF block at each collector, typed out by design/combiner.py |
+| output_inductors | out_a out_b common vcc gnd | the drawn core's RF leads, coupled coil (k 0.55), Lfeed (3.0 nH), and an Lcell with its 10 pF block at each collector, typed out by design/combiner.py |
 | inductors | | coupled coil and inductor models, Q 10 at 5 GHz |
 | input_match | rfin in_a in_b gnd | Csh at RFIN, Lin to the cells |
 | detector | rf nbias det vcc gnd | capacitive tap divider, CE rectifier with RC hold and saturation clamp, emitter follower |
-| supply_bypass | vcc gnd | 24 pF of cap_cmim and 48 pF behind rppd damping on the on-chip VCC |
+| supply_bypass | vcc gnd | drawn: 24 pF of cap_cmim and 48 pF behind rppd damping on the on-chip VCC |
 
 The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which drives the mirrors' enables en_a and en_b one clock after it takes them in, and STEP and SAMPLE are its outputs for the tester.
 
@@ -53,9 +53,11 @@ The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which dr
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
 
-The core measures 499.5 by 266.2 um, as `make layout` draws it at 345ddcd. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis and each mirror's reference device beside its own CE pair. Its picture is doc/pa_core_layout.png (layout/render_png.py).
+The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis, each mirror's two reference devices beside its own CE pair, and the common bar along the top edge, where the coil, Lfeed and each Lcell land on short TopMetal2 tabs. Every DC strap, via array and pin is sized from the kit's current limits for 16.5 mA a cell raised by 45 % under drive, each mirror's reference devices return to their cell's emitter ground by their own strap, and layout/rules.py solves the drawn metal at DC for the least current-density margin and that strap's offset. design/combiner.py puts the inductance of each drawn lead in the off-core model. supply_bypass measures 298.8 by 226.3 um. The pictures are made by layout/render_png.py (BLOCK=supply_bypass for the bank).
 
 ![pa_core layout](doc/pa_core_layout.png)
+
+![supply_bypass layout](doc/supply_bypass_layout.png)
 
 ## 2. Results
 
@@ -92,13 +94,13 @@ The tools below must be on the machine. `signoff` is the project's sign-off comm
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | IHP SG13G2 kit under PDK_ROOT | models, standard cells, PCells |
 | signoff | sign-off of every configuration in signoff/ |
-| KLayout with the kit's PCells | layout/pa_core.py draws the core |
+| KLayout with the kit's PCells | layout/pa_core.py and layout/supply_bypass.py draw the blocks |
 | OpenVAF | compiles the Verilog-A model |
 | Icarus Verilog and Yosys | pa_ctrl's testbenches and its image for d_cosim |
 | OpenROAD-flow-scripts under FLOW_HOME | pa_ctrl from RTL to a routed netlist |
-| Python 3 with numpy, scikit-rf, klayout, pytest and matplotlib | measurement, combiner design, model fit, kit rule script, tests, plots |
+| Python 3 with numpy, scipy, scikit-rf, klayout, pytest and matplotlib | measurement, combiner design, model fit, kit rule script and DC solve of the drawn metal, tests, plots |
 
-The test command is `make test`. It runs the Python tests, draws the core (`make layout`, which writes build/gds/pa_core.gds), takes pa_ctrl through the flow and compiles its routed netlist for d_cosim (`make flow` and `make cosim`, in build/flow and build/cosim), then runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
+The test command is `make test`. It runs the Python tests, draws the core and the supply bypass (`make layout`, which writes build/gds/pa_core.gds with its DC sidecar pa_core.dc.json, and build/gds/supply_bypass.gds), checks that the drawn leads are the modelled ones, takes pa_ctrl through the flow and compiles its routed netlist for d_cosim (`make flow` and `make cosim`, in build/flow and build/cosim), then runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. .ci/run installs the Python packages and calls it. While designing, one bench runs at one corner with `make sim BENCH=p1db CORNER=tt`, and `make design` prints the combiner table from design/combiner.py. `python3 design/combiner.py --sweep-k` reruns the isolation bench over the coil coupling on the core drawn for each k, and `--write` types out combiner.spice and output_inductors.spice.
 
 Records too long for CI run from make, in build/extra. `make p1db-long` reruns the P1dB sweep at 100 ns a level at ss_cold (doc/notes/p1db-settling.md), `make crossings` runs every short bench at the crossings of the specification's ranges (doc/notes/crossings.md), `make rugged-slow` runs the rugged bench at ss_cold and ss_hot with VCC at 1.6 V and writes doc/records/rugged_slow.md, and `make model-curves` fits the model at every corner, sweeps it in output power and frequency, and writes model/corners.inc and doc/records/model_curves.md. `make plots` draws the datasheet's curves from a sign-off run.
 
