@@ -113,8 +113,8 @@ def number(value, digits):
 
 def corner_table(values, commit):
     lines = [f"The table below gives every row at the four corners from the whole sign-off run at commit {commit}. "
-             "Extracted means the drawn core as extracted, with capacitance, and bias_ref, the detector, "
-             "input_match, supply_bypass and the inductor models as schematics.",
+             "Extracted means the drawn core and supply_bypass as extracted, with capacitance, and bias_ref, "
+             "the detector, input_match and the inductor models as schematics.",
              "",
              "| row | limit | tt | ss_cold | ss_hot | ff_cold | from | bench |",
              "|---|---|---|---|---|---|---|---|"]

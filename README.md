@@ -61,29 +61,33 @@ The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit 958ffee, with an empty HOME, took 24 minutes 23 seconds on 8 cores and 121.7 minutes of CPU, as .ci/run printed them. It ran 346 Python tests, drew the core, took pa_ctrl through the flow, and ran both configurations whole. signoff/pa_core.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. The same run at commit 4e57e53, after changes to the documents, the records and the way ref_loops builds its deck, took 21 minutes 0 seconds and 125.7 minutes of CPU with the same verdicts. Every transistor figure is simulated on the extracted core (capacitance only) with bias_ref, the detector, supply_bypass, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
+One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME, took 29 minutes 15 seconds on 8 cores and 171.2 minutes of CPU, as .ci/run printed them, close to the 180 CPU-minute budget. It ran 391 Python tests, drew the core and the supply bypass, took pa_ctrl through the flow, and ran the three configurations whole. signoff/pa_core.toml and signoff/supply_bypass.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core and supply bypass (capacitance only) with bias_ref, the detector, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
-| S21 at 5 GHz, both on | at least 10 dB | 15.41 dB (ss_hot) | sparam |
-| S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.58 dB (ss_hot) | sparam |
-| output P1dB at 5 GHz | at least 5 dBm | 7.68 dBm (ss_cold) | p1db |
-| isolation, 4.5 to 5.5 GHz | at least 10 dB | 11.47 dB (ss_hot) | isolation |
+| S21 at 5 GHz, both on | at least 10 dB | 15.39 dB (ss_hot) | sparam |
+| S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.65 dB (ss_hot) | sparam |
+| output P1dB at 5 GHz | at least 5 dBm | 7.91 dBm (ss_cold) | p1db |
+| isolation, 4.5 to 5.5 GHz | at least 10 dB | 11.91 dB (ss_hot) | isolation |
 | least mu, 0.1 to 20 GHz, every enable state | above 1 | 1.0007 (ss_cold) | sparam |
-| least mu, 1 to 20 GHz, every enable state (reported) | | 1.0030 (every corner) | sparam |
+| least mu, 1 to 20 GHz, every enable state (reported) | | 1.0030 (ss_cold, ss_hot) | sparam |
 | detector slope, A, B and both | at least 10 mV/dB | 11.54 mV/dB (ss_hot) | detector |
-| DC power, both on, tt | at most 60 mW | 46.04 mW | dcpower |
-| gain of the whole IP, -20 dBm tone | at least 10 dB | 15.31 dB (ss_hot) | top |
+| DC power, both on, tt | at most 60 mW | 47.82 mW | dcpower |
+| gain of the whole IP, -20 dBm tone | at least 10 dB | 15.27 dB (ss_hot) | top |
 | test-mode readings out of order | 0 | 0 | testmode |
-| model gain against transistor S21 | at most 0.5 dB | 0.067 dB (ss_hot) | model |
-| HD2 at 0 dBm output (model), stretch | at most -30 dBc | -66.6 dBc (ss_hot) | model |
-| S11, 4.5 to 5.5 GHz, stretch | at most -10 dB | -16.5 dB (ss_hot) | sparam |
-| peak VCE of the CB devices at the rugged drive, 1.6 V, tt and ff_cold | at most 3.4 V | 2.33 V (ff_cold) | rugged |
-| peak reverse VEB of the rectifier at the rugged drive | at most 0.8 V | 0.29 V (ff_cold) | rugged |
-| trough VCE at 5 dBm output, CE and CB | at least 0.30 and 0.35 V | 0.314 V (ss_cold), 0.489 V (ss_hot) | p1db |
+| model gain against transistor S21 | at most 0.5 dB | 0.070 dB (ss_hot) | model |
+| HD2 at 0 dBm output (model), stretch | at most -30 dBc | -65.4 dBc (ss_hot) | model |
+| S11, 4.5 to 5.5 GHz, stretch | at most -10 dB | -16.3 dB (ss_hot) | sparam |
+| peak VCE of the CB devices at the rugged drive, 1.6 V, tt and ff_cold | at most 3.4 V | 2.24 V (ff_cold) | rugged |
+| peak reverse VEB of the rectifier at the rugged drive | at most 0.8 V | 0.28 V (ff_cold) | rugged |
+| trough VCE at 5 dBm output, CE and CB | at least 0.30 and 0.35 V | 0.310 V (ss_cold), 0.477 V (ss_hot) | p1db |
+| each enabled cell over 8 mismatch samples, tt and ss_cold | 11.5 to 16.5 mA | 12.43 to 15.59 mA | dcpower |
+| least current-density margin of the drawn core | at least 1 | 1.25 | rules |
+| DC offset of each Qref's ground from its cell's | at most 1 mV | 0.17 mV | rules |
+| impedance of the drawn supply bypass at 5 GHz | at most 2 ohm | 1.36 ohm (ff_cold) | bypass_impedance |
 | frequency of the largest S21 (project row, open) | 4.5 to 5.5 GHz | 4.467 GHz (ss_cold, ss_hot) | sparam |
 
-Each collector sees 35 to 42 ohm at 5 GHz and 13 to 18 ohm at 10 GHz in even mode, and the peak collector voltage at 1.6 V and the sweep's highest drive is 2.36 to 2.75 V. make rugged-slow gives a peak VCE of 1.94 V and a reverse VEB of 0.10 V at ss_cold and ss_hot (doc/records/rugged_slow.md, commit 958ffee). pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core has no DRC error and matches its schematic in LVS. The four planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row (6.80 dB at tt in a scratch run at 44b5d48) and takes the model's fitted gain from 16.93 to 4.18 dB at tt (doc/notes/c3-fault-model.md), bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, and pa_ctrl with counters that TEST low holds fails the logic bench.
+Each collector sees 35.6 to 43.0 ohm at 5 GHz and 13.3 to 17.3 ohm at 10 GHz in even mode, and the peak collector voltage at 1.6 V and the sweep's highest drive is 2.36 to 2.77 V. make rugged-slow gave a peak VCE of 1.94 V and a reverse VEB of 0.10 V at ss_cold and ss_hot on the previous core (doc/records/rugged_slow.md, commit 958ffee). pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core and the supply bypass have no DRC error and match their schematics in LVS. The five planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row (6.80 dB at tt in a scratch run at 44b5d48) and takes the model's fitted gain from 16.93 to 4.18 dB at tt (doc/notes/c3-fault-model.md), bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, the Qref emitter resistors returned to the mirror's ground bus fail the Qref ground-offset row (3.02 mV), and pa_ctrl with counters that TEST low holds fails the logic bench.
 
 ## 3. Use
 
@@ -106,4 +110,4 @@ Records too long for CI run from make, in build/extra. `make p1db-long` reruns t
 
 ## 4. Open items
 
-signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.133 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and the drawn core's wiring findings of the design review (T3 to T6) wait for the core's next revision. One item is the sign-off tool's, with the project's own test in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
+signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.133 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and bias_ref's new weighting puts the cells outside their window at two crossings of the ranges (17.55 and 11.31 mA on the schematic). With the core's wiring resistance extracted by Magic the cells carry 12.55 and 11.85 mA at tt, against the 14.0 mA of the capacitance-only run, while the DC solve of the same metal sees far smaller drops, and that difference is open. One item is the sign-off tool's, with the project's own test in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
