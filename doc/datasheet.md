@@ -227,7 +227,7 @@ The items below stay open, each with its figure, and signoff/pending lists them 
 | cell current at the crossings of ss transistors with bcs passives, -40 C and 1.6 V, and of ff transistors with wcs passives, 85 C and 1.4 V | 17.55 mA and 11.31 mA with no RF (dcpower on the schematic at b187e46) | outside the 11.5 to 16.5 mA window, because bias_ref is now weighted for 13.5 mA at ss_cold and rppd alone spreads 1.22 from bcs to wcs |
 | rugged drive past the input P1dB | 2.5 to 3.7 dB | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
 | DC blocks of the Lcell resonators | 2 x 10 pF | cap_cmim beside the inductor models, not drawn and simulated without wire loads |
-| cells with the core's wiring resistance extracted | 12.55 and 11.85 mA at tt | Magic's resistance network (a scratch run with parasitics rc at aa37764) gives less cell current than the DC solve of the same metal implies, and the cause is not settled; mu stays at 1.0009 or more in that run |
+| cells with the core's wiring resistance extracted | 12.55 and 11.85 mA at tt, 13.82 and 13.66 mA with the extraction's point terminals relieved | the resistance extraction (a scratch run with parasitics rc at aa37764) joins each wide device terminal at one point; without that, the drawn wiring costs 1.3 and 2.4 % of cell current, and mu stays at 1.0009 or more (doc/notes/rc-review-point-terminals.md) |
 | pa_ctrl's layout density | 15 density rules | KLayout's minimal deck on the flow's GDS reports only the density rules of active, poly, Metal1 to Metal5 and TopMetal, which a block of 1185 um2 in a 140 um die cannot meet without fill; the flow_drc row counts routing violations only |
 
 The model's limits are given in section 6. The drawn core and supply_bypass are the drawn analog layouts, and bias_ref and the detector are simulated as schematics. The CB devices swing to about 2.3 V of VCE at the rugged drive, past the 1.6 V up to which the npn13G2 model is fitted, although well inside BVCBO.
