@@ -56,7 +56,7 @@ WIDE_RULES.append(WideRule("TM2.bR", METALS["TopMetal2"], 5.0, 50.0, 5.0))
 SEARCH = 2.0            # um past each space where neighbours are looked for
 
 # Sheet and cut resistances are the typical values of the kit's Magic
-# extraction rules (ihp-sg13g2-extract.tech, resist and contact lines). The
+# extraction rules (its resist and contact lines). The
 # limits are those of the process specification, section 2.15, at 105 C. Lines
 # under 0.36 um (Metal1) or 0.3 um (Metal2 to Metal5) are judged per um too,
 # which is stricter than the fixed current the section allows them.
