@@ -17,6 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import sizing  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------------
@@ -97,12 +100,11 @@ LEAD_ROLES = {"out_a": ("out", "a"), "out_b": ("out", "b"), "cell_a": ("cell", "
               "vcas_a": ("bypass", "a"), "vcas_b": ("bypass", "b")}
 CB_BYPASS = 2 * 1.2e-12       # xcb1 and xcb2 of a cell, 28 um cap_cmim each
 
-# metal thickness (um) from the kit's KLayout cross-section for EM, and sheet
-# resistance (ohm per square) from its Magic extraction rules
+# metal thickness (um) from the kit's KLayout cross-section for EM; sheet
+# resistances are those that the layout is drawn to
 METAL_THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49,
                    "Metal5": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0}
-METAL_SHEET     = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
-                   "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+METAL_SHEET     = sizing.SHEET_OHM
 MU0             = 4e-7 * math.pi
 
 # Loads of the nodal model. The wiring is the extracted core's (signoff

@@ -18,6 +18,7 @@ from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import MatrixRankWarning, splu
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sizing  # noqa: E402
 from devices import LAYERS  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -55,36 +56,28 @@ WIDE_RULES.append(WideRule("TM2.bR", METALS["TopMetal2"], 5.0, 50.0, 5.0))
 
 SEARCH = 2.0            # um past each space where neighbours are looked for
 
-# Sheet and cut resistances are the typical values of the kit's Magic
-# extraction rules (its resist and contact lines). The
-# limits are those of the process specification, section 2.15, at 105 C. Lines
-# under 0.36 um (Metal1) or 0.3 um (Metal2 to Metal5) are judged per um too,
-# which is stricter than the fixed current the section allows them.
-# metal         ohm/sq   mA/um
-SHEETS = {
-    "Metal1":    (0.110,   1.0),
-    "Metal2":    (0.088,   2.0),
-    "Metal3":    (0.088,   2.0),
-    "Metal4":    (0.088,   2.0),
-    "Metal5":    (0.088,   2.0),
-    "TopMetal1": (0.018,  15.0),
-    "TopMetal2": (0.011,  16.0),
-}
+# Sheet and cut resistances and the limits come from sizing.py, the kit's
+# figures that the layout is drawn to. Lines under 0.36 um (Metal1) or 0.3 um
+# (Metal2 to Metal5) are judged per um too, which is stricter than the fixed
+# current the process specification allows them.
+SHEETS = {metal: (sizing.SHEET_OHM[metal], sizing.LINE_MA_PER_UM[metal])
+          for metal in sizing.SHEET_OHM}
 
-# cut           below        above        ohm/cut  mA/cut
-CUTS = {
-    "Via1":    ("Metal1",    "Metal2",     9.0,   0.4),
-    "Via2":    ("Metal2",    "Metal3",     9.0,   0.4),
-    "Via3":    ("Metal3",    "Metal4",     9.0,   0.4),
-    "Via4":    ("Metal4",    "Metal5",     9.0,   0.4),
-    "TopVia1": ("Metal5",    "TopMetal1",  2.2,   1.4),
-    "TopVia2": ("TopMetal1", "TopMetal2",  1.1,  10.0),
+# cut           below        above
+STACK = {
+    "Via1":    ("Metal1",    "Metal2"),
+    "Via2":    ("Metal2",    "Metal3"),
+    "Via3":    ("Metal3",    "Metal4"),
+    "Via4":    ("Metal4",    "Metal5"),
+    "TopVia1": ("Metal5",    "TopMetal1"),
+    "TopVia2": ("TopMetal1", "TopMetal2"),
 }
+CUTS = {cut: (*layers, sizing.CUT_OHM[cut], sizing.CUT_MA[cut]) for cut, layers in STACK.items()}
 
-CONTACT_LIMIT = 0.3     # mA a Cont cut
+CONTACT_LIMIT = sizing.CUT_MA["Cont"]
 CONT_SIZE     = 0.16    # um, Cnt.a
 CONT_SPACE    = 0.18    # um, Cnt.b
-RPPD_LIMIT    = 1.2     # mA/um of rppd width, from the kit's resistor table
+RPPD_LIMIT    = sizing.RPPD_MA_PER_UM
 MAX_CELL      = 1.0     # um, largest mesh cell
 BALANCE       = 1e-3    # mA, a net without a pin must sum to less
 RESIDUAL      = 1e-9    # relative residual of an accepted solve

@@ -57,6 +57,31 @@ CUT_MA = {
 
 RPPD_MA_PER_UM = 1.2
 
+# ----------------------------------------------------------------------------
+# Kit resistances (typical values of the kit's Magic extraction rules)
+# ----------------------------------------------------------------------------
+
+# metal       ohm/sq
+SHEET_OHM = {
+    "Metal1":    0.110,
+    "Metal2":    0.088,
+    "Metal3":    0.088,
+    "Metal4":    0.088,
+    "Metal5":    0.088,
+    "TopMetal1": 0.018,
+    "TopMetal2": 0.011,
+}
+
+# cut         ohm a cut
+CUT_OHM = {
+    "Via1":     9.0,
+    "Via2":     9.0,
+    "Via3":     9.0,
+    "Via4":     9.0,
+    "TopVia1":  2.2,
+    "TopVia2":  1.1,
+}
+
 
 def width_for(current_ma, metal):
     """Least strap width in um on one metal for a DC current."""
