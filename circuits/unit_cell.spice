@@ -14,17 +14,17 @@ xcin2  in    base2  cap_cmim  w=31u l=31u
 * capacitor holds the bias port at RF ground; 3 pF was the least that kept mu
 * above 1. xriso keeps the capacitor off the follower, which had only 29
 * degrees of loop phase margin driving it directly.
-xriso  bias  biasf  gnd  rppd  w=2u  l=1.27u     ; 200 ohm for Nx=20, 4 kohm of Qref's base
+xriso  bias  biasf  gnd  rppd  w=2u  l=1.27u     ; 200 ohm for Nx=20, 2 kohm of the Qref pair's base
 xcbias biasf gnd    cap_cmim  w=52u l=52u        ; 4.1 pF, 3.7 pF at the low cap corner
 
 * base ballast
-xrb1   biasf base1  gnd  rppd  w=2u  l=1.27u     ; 200 ohm for Nx=10, 2 kohm of Qref's base
+xrb1   biasf base1  gnd  rppd  w=2u  l=1.27u     ; 200 ohm for Nx=10, 1 kohm of the Qref pair's base
 xrb2   biasf base2  gnd  rppd  w=2u  l=1.27u
 
 * common-emitter pair
 xqe1   mid   base1  emit1  gnd  npn13G2  Nx=10   ; 7 mA, 0.7 mA per Nx
 xqe2   mid   base2  emit2  gnd  npn13G2  Nx=10
-xre1   emit1 gnd    gnd  rppd  w=40u l=0.61u     ; 5.7 ohm, 40 mV at 7 mA, 10x below Qref
+xre1   emit1 gnd    gnd  rppd  w=40u l=0.61u     ; 5.7 ohm, 40 mV at 7 mA, 10x below each Qref
 xre2   emit2 gnd    gnd  rppd  w=40u l=0.61u
 
 * common-base pair
