@@ -110,4 +110,4 @@ Records too long for CI run from make, in build/extra. `make p1db-long` reruns t
 
 ## 4. Open items
 
-signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.133 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and bias_ref's new weighting puts the cells outside their window at two crossings of the ranges (17.55 and 11.31 mA on the schematic). With the core's wiring resistance extracted the cells carry 12.55 and 11.85 mA at tt against 14.0 mA, because that extraction joins each wide device terminal at one point; with those links relieved they carry 13.82 and 13.66 mA (doc/notes/rc-review-point-terminals.md). Two items are the sign-off tool's, each with the project's own check in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
+signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.141 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and bias_ref's new weighting puts the cells outside their window at two crossings of the ranges (17.55 and 11.31 mA on the schematic). With the core's wiring resistance extracted the cells carry 12.55 and 11.85 mA at tt against 14.0 mA, because that extraction joins each wide device terminal at one point; with those links relieved they carry 13.82 and 13.66 mA (doc/notes/rc-review-point-terminals.md). Two items are the sign-off tool's, each with the project's own check in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.

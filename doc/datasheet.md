@@ -222,10 +222,10 @@ The items below stay open, each with its figure, and signoff/pending lists them 
 | item | figure | state |
 |---|---|---|
 | frequency of the largest S21, 0.1 to 20 GHz | 4.467 GHz at ss_cold and ss_hot | the gain is flat within about 0.8 dB from 4.3 to 6.5 GHz, and at the slow corners its top lies just under the band, while the flatness row holds (doc/notes/gain-peak-at-band-edge.md) |
-| least 2 dB step of DET | 23.1 mV at ss_hot, 23.7 mV at ss_cold | under the detector budget's 25 mV, with the slope rows held at 11.5 mV/dB or more |
-| DET at -2 dBm output | 0.133 V at ff_cold, 0.119 V and 0.094 V at the crossings of ff transistors at 85 C and 1.4 V with wcs and bcs passives | under the 0.15 V of the detector budget, and at the bcs crossing under the 0.1 V floor of the DET range |
+| least 2 dB step of DET | 23.1 mV at ss_hot, 23.6 mV at ss_cold (aa37764) | under the detector budget's 25 mV, with the slope rows held at 11.5 mV/dB or more |
+| DET at -2 dBm output | 0.141 V at ff_cold (aa37764), 0.119 V and 0.094 V at the crossings (fdc5750, previous core) of ff transistors at 85 C and 1.4 V with wcs and bcs passives | under the 0.15 V of the detector budget, and at the bcs crossing under the 0.1 V floor of the DET range |
 | cell current at the crossings of ss transistors with bcs passives, -40 C and 1.6 V, and of ff transistors with wcs passives, 85 C and 1.4 V | 17.55 mA and 11.31 mA with no RF (dcpower on the schematic at b187e46) | outside the 11.5 to 16.5 mA window, because bias_ref is now weighted for 13.5 mA at ss_cold and rppd alone spreads 1.22 from bcs to wcs |
-| rugged drive past the input P1dB | 2.5 to 3.7 dB | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
+| rugged drive past the input P1dB | 3.0 dB at tt and 3.7 dB at ff_cold (aa37764), 2.5 dB at ss_hot (958ffee) | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
 | DC blocks of the Lcell resonators | 2 x 10 pF | cap_cmim beside the inductor models, not drawn and simulated without wire loads |
 | cells with the core's wiring resistance extracted | 12.55 and 11.85 mA at tt, 13.82 and 13.66 mA with the extraction's point terminals relieved | the resistance extraction (a scratch run with parasitics rc at aa37764) joins each wide device terminal at one point; without that, the drawn wiring costs 1.3 and 2.4 % of cell current, and mu stays at 1.0009 or more (doc/notes/rc-review-point-terminals.md) |
 | pa_ctrl's layout density | 15 density rules | KLayout's minimal deck on the flow's GDS reports only the density rules of active, poly, Metal1 to Metal5 and TopMetal, which a block of 1185 um2 in a 140 um die cannot meet without fill; the flow_drc row counts routing violations only |
