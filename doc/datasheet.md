@@ -197,7 +197,7 @@ To use it, compile it with `openvaf model/pa_driver.va`, load the result with `p
 
 The core measures 583.5 by 172.6 um, as `make layout` draws it at commit aa37764. Half of it is drawn with klayout.db and the kit's PCells and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis, and each mirror's two reference devices beside its own common-emitter pair, so they share temperature. The common bar is the core's top edge, and the coil's ends, the coil's common end with Lfeed, and each Lcell land on TopMetal2 tabs there.
 
-Only capacitance is extracted, so the wiring is drawn so that its resistance does not move the circuit, and what remains is computed. Every DC strap, contact, via array and pin is sized from the kit's current limits (process specification, section 2.15) for 16.5 mA a cell raised by 45 %, over the largest rise of the mean collector current under drive that the p1db bench prints. The gnd and vcc pins are TopMetal2 straps at the core's edges. Each mirror's reference emitter resistors return by their own strap to their cell's emitter ground, so no cell current flows between the two grounds. layout/rules.py solves the drawn metal at DC with the currents of that basis and gives the figures below. design/combiner.py computes the inductance of each drawn RF lead as a straight bar and puts it in series in the off-core model (19.1 pH before each coil end, 18.0 pH before each Lcell, 0.5 pH at the common end), and takes it out of the coil, Lcell and C1.
+Only capacitance is extracted, so the wiring is drawn so that its resistance does not move the circuit, and what remains is computed. Every DC strap, contact, via array and pin is sized from the kit's current limits (process specification, section 2.15) for 16.5 mA a cell raised by 45 %, over the largest rise of the mean collector current under drive that the p1db bench prints. The gnd and vcc pins are TopMetal2 straps at the core's edges. Each mirror's reference emitter resistors return by their own strap to their cell's emitter ground, so no cell current flows between the two grounds. layout/rules.py solves the drawn metal at DC with the currents of that basis and gives the figures below. design/combiner.py computes the inductance of each drawn RF lead as a straight bar and puts it in series in the off-core model (19.1 pH before each coil end, 18.0 pH before each Lcell, 0.5 pH at the common end, as design/combiner.py types them at aa37764), and takes it out of the coil, Lcell and C1.
 
 The figures of the drawn core are listed below, from signoff/pa_core.toml in the whole sign-off run at commit aa37764.
 
