@@ -61,7 +61,7 @@ The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME, took 29 minutes 15 seconds on 8 cores and 171.2 minutes of CPU, as .ci/run printed them, close to the 180 CPU-minute budget. The same run at commit 3be8ab3, after changes to the documents, the open list and the datasheet's table script, took 29 minutes 27 seconds and 172.7 minutes of CPU, and at commit 38c67b6, after documents only, 30 minutes 18 seconds and 178.9 minutes of CPU, both with the same verdicts on an otherwise idle machine. The margin to the budget is therefore small, and testmode, top, p1db, detector and enable_settling, which take four fifths of it, are the places to cut. It ran 391 Python tests, drew the core and the supply bypass, took pa_ctrl through the flow, and ran the three configurations whole. signoff/pa_core.toml and signoff/supply_bypass.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core and supply bypass (capacitance only) with bias_ref, the detector, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
+One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME, took 29 minutes 15 seconds on 8 cores and 171.2 minutes of CPU, as .ci/run printed them, close to the 180 CPU-minute budget. The same run at commit 3be8ab3, after changes to the documents, the open list and the datasheet's table script, took 29 minutes 27 seconds and 172.7 minutes of CPU, at commit 38c67b6, after documents only, 30 minutes 18 seconds and 178.9 minutes of CPU, and at commit ace7b77, after the kit's limits were gathered in layout/sizing.py and the documents were brought up to date, 29 minutes 27 seconds and 173.5 minutes of CPU, all with the same verdicts on an otherwise idle machine. The margin to the budget is therefore small, and testmode, top, p1db, detector and enable_settling, which take four fifths of it, are the places to cut. It ran 391 Python tests, drew the core and the supply bypass, took pa_ctrl through the flow, and ran the three configurations whole. signoff/pa_core.toml and signoff/supply_bypass.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core and supply bypass (capacitance only) with bias_ref, the detector, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
