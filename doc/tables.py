@@ -19,10 +19,10 @@ END       = "<!-- tables.py: end -->"
 ROWS = (
     ("s21",                "S21 at 5 GHz, both paths on (dB)",                    "at least 10",   "extracted", "sparam",          2),
     ("s21_flatness",       "S21 flatness, 4.5 to 5.5 GHz (dB)",                   "at most 1.0",   "extracted", "sparam",          2),
-    ("s21_peak",           "S21 peak frequency, both paths on (GHz)",             "4.5 to 5.5",    "extracted", "sparam",          2),
+    ("s21_peak",           "S21 peak frequency, both paths on, 1 nH VCC feed (GHz)", "4.5 to 5.5",  "extracted", "sparam",          2),
     ("s11",                "S11, 4.5 to 5.5 GHz (dB), stretch",                   "at most -10",   "extracted", "sparam",          1),
     ("p1db",               "output P1dB at 5 GHz (dBm)",                          "at least 5",    "extracted", "p1db",            2),
-    ("isolation",          "isolation of the cell-side ports, 4.5 to 5.5 GHz (dB)", "at least 10", "extracted", "isolation",       2),
+    ("isolation",          "isolation of the cell-side ports with the biased cells on them, 4.5 to 5.5 GHz (dB)", "at least 10", "extracted", "isolation", 2),
     ("mu_off",             "least mu, 0.1 to 20 GHz, both off",                   "above 1",       "extracted", "sparam",          4),
     ("mu_a",               "least mu, 0.1 to 20 GHz, path A",                     "above 1",       "extracted", "sparam",          4),
     ("mu_b",               "least mu, 0.1 to 20 GHz, path B",                     "above 1",       "extracted", "sparam",          4),

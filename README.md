@@ -45,13 +45,15 @@ The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which dr
 | pin | direction | level | function |
 |---|---|---|---|
 | RFIN, RFOUT | RF | 50 ohm, AC coupled | input and combined output |
-| DET | analog output | 0.1 to 0.55 V | detector output, falls as the output power rises |
+| DET | analog output | 0.1 to 0.55 V at the four sign-off corners with nominal matching (datasheet, section 4) | detector output, falls as the output power rises |
 | ENA, ENB | logic inputs of pa_ctrl | VDDD | path enables, registered into en_a and en_b |
 | CLK, RST_N, TEST | logic inputs of pa_ctrl | VDDD | 50 MHz clock, asynchronous reset (active low), test mode |
 | STEP[1:0], SAMPLE | logic outputs of pa_ctrl | VDDD | test-mode state, and the strobe in the last cycle of each state |
 | VCC | supply | 1.4 to 1.6 V | analog blocks |
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
+
+Over the whole supply and temperature range, and with mismatch, DET reaches beyond 0.1 to 0.55 V. Its off reading lies above 0.55 V at 1.6 V with slow transistors at -40 C or 85 C and with typical transistors at -40 C, and in mismatch samples at tt (datasheet, section 4). Its reading at -2 dBm output lies under 0.1 V with fast transistors and best-case passives at 85 C and 1.4 V.
 
 The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis, each mirror's two reference devices beside its own CE pair, and the common bar along the top edge, where the coil, Lfeed and each Lcell land on short TopMetal2 tabs. Every DC strap, via array and pin is sized from the kit's current limits for 16.5 mA a cell raised by 45 % under drive, each mirror's reference devices return to their cell's emitter ground by their own strap, and layout/rules.py solves the drawn metal at DC for the least current-density margin and that strap's offset. design/combiner.py puts the inductance of each drawn lead in the off-core model. supply_bypass measures 298.8 by 226.3 um. The pictures are made by layout/render_png.py (BLOCK=supply_bypass for the bank).
 
@@ -61,14 +63,14 @@ The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half 
 
 ## 2. Results
 
-One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME, took 29 minutes 15 seconds on 8 cores and 171.2 minutes of CPU, as .ci/run printed them, close to the 180 CPU-minute budget. The same run at commit 3be8ab3, after changes to the documents, the open list and the datasheet's table script, took 29 minutes 27 seconds and 172.7 minutes of CPU, at commit 38c67b6, after documents only, 30 minutes 18 seconds and 178.9 minutes of CPU, and at commit ace7b77, after the kit's limits were gathered in layout/sizing.py and the documents were brought up to date, 29 minutes 27 seconds and 173.5 minutes of CPU, all with the same verdicts on an otherwise idle machine. The margin to the budget is therefore small, and testmode, top, p1db, detector and enable_settling, which take four fifths of it, are the places to cut. It ran 391 Python tests, drew the core and the supply bypass, took pa_ctrl through the flow, and ran the three configurations whole. signoff/pa_core.toml and signoff/supply_bypass.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core and supply bypass (capacitance only) with bias_ref, the detector, input_match and the inductor models as schematics. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
+One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME, took 29 minutes 15 seconds on 8 cores and 171.2 minutes of CPU, as .ci/run printed them, close to the 180 CPU-minute budget. The same run at commit 3be8ab3, after changes to the documents, the open list and the datasheet's table script, took 29 minutes 27 seconds and 172.7 minutes of CPU, at commit 38c67b6, after documents only, 30 minutes 18 seconds and 178.9 minutes of CPU, and at commit ace7b77, after the kit's limits were gathered in layout/sizing.py and the documents were brought up to date, 29 minutes 27 seconds and 173.5 minutes of CPU, all with the same verdicts on an otherwise idle machine. The margin to the budget is therefore small, and testmode, top, p1db, detector and enable_settling, which take four fifths of it, are the places to cut. It ran 391 Python tests, drew the core and the supply bypass, took pa_ctrl through the flow, and ran the three configurations whole. signoff/pa_core.toml and signoff/supply_bypass.toml ended SIGNOFF PASS. signoff/pa_driver.toml ended SIGNOFF OPEN, because the project's s21_peak row misses at ss_cold and ss_hot and is on the open list; every row of the specification passed. Every transistor figure is simulated on the extracted core and supply bypass (capacitance only) with bias_ref, the detector, input_match and the inductor models as schematics, and with VCC fed from its supply through 1 nH and 0.2 ohm. doc/datasheet.md gives every row at the four corners from that run, and the main figures are summarised below. doc/records/bench_cpu.md gives the run time of each bench.
 
 | row | limit | worst of the four corners | bench |
 |---|---|---|---|
 | S21 at 5 GHz, both on | at least 10 dB | 15.39 dB (ss_hot) | sparam |
 | S21 flatness, 4.5 to 5.5 GHz | at most 1 dB | 0.65 dB (ss_hot) | sparam |
 | output P1dB at 5 GHz | at least 5 dBm | 7.91 dBm (ss_cold) | p1db |
-| isolation, 4.5 to 5.5 GHz | at least 10 dB | 11.91 dB (ss_hot) | isolation |
+| isolation, 4.5 to 5.5 GHz, biased cells on the ports | at least 10 dB | 11.91 dB (ss_hot) | isolation |
 | least mu, 0.1 to 20 GHz, every enable state | above 1 | 1.0007 (ss_cold) | sparam |
 | least mu, 1 to 20 GHz, every enable state (reported) | | 1.0030 (ss_cold, ss_hot) | sparam |
 | detector slope, A, B and both | at least 10 mV/dB | 11.54 mV/dB (ss_hot) | detector |
@@ -85,7 +87,7 @@ One whole run of .ci/run on a clean clone at commit aa37764, with an empty HOME,
 | least current-density margin of the drawn core | at least 1 | 1.25 | rules |
 | DC offset of each Qref's ground from its cell's | at most 1 mV | 0.17 mV | rules |
 | impedance of the drawn supply bypass at 5 GHz | at most 2 ohm | 1.36 ohm (ff_cold) | bypass_impedance |
-| frequency of the largest S21 (project row, open) | 4.5 to 5.5 GHz | 4.467 GHz (ss_cold, ss_hot) | sparam |
+| frequency of the largest S21, 1 nH VCC feed (project row, open) | 4.5 to 5.5 GHz | 4.467 GHz (ss_cold, ss_hot) | sparam |
 
 Each collector sees 35.6 to 43.0 ohm at 5 GHz and 13.3 to 17.3 ohm at 10 GHz in even mode, and the peak collector voltage at 1.6 V and the sweep's highest drive is 2.36 to 2.77 V. make rugged-slow gave a peak VCE of 1.94 V and a reverse VEB of 0.10 V at ss_cold and ss_hot on the previous core (doc/records/rugged_slow.md, commit 958ffee). pa_ctrl's self-checking bench counts no failure and its reset test no unknown output, and the routed netlist has no routing violation, with setup and hold slack of 14.912 and 0.609 ns at the slow corner and 15.399 and 0.109 ns at the fast corner (5 % derate). The drawn core and the supply bypass have no DRC error and match their schematics in LVS. The five planted faults are caught: the trap capacitor C3 sized for the fundamental fails the flatness row (6.80 dB at tt in a scratch run at 44b5d48) and takes the model's fitted gain from 16.93 to 4.18 dB at tt (doc/notes/c3-fault-model.md), bias_ref without its start-up branch fails the startup row, C3b drawn with its plates swapped fails LVS, the Qref emitter resistors returned to the mirror's ground bus fail the Qref ground-offset row (3.02 mV), and pa_ctrl with counters that TEST low holds fails the logic bench.
 
@@ -110,4 +112,4 @@ Records too long for CI run from make, in build/extra. `make p1db-long` reruns t
 
 ## 4. Open items
 
-signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.141 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and bias_ref's new weighting puts the cells outside their window at two crossings of the ranges (17.55 and 11.31 mA on the schematic). With the core's wiring resistance extracted the cells carry 12.55 and 11.85 mA at tt against 14.0 mA, because that extraction joins each wide device terminal at one point; with those links relieved they carry 13.82 and 13.66 mA (doc/notes/rc-review-point-terminals.md). Two items are the sign-off tool's, each with the project's own check in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.
+signoff/pending lists every item that is open, each with its reason. No row of the specification is missed and every part of it is built. One project row is open: at the slow corners the gain's highest point lies at 4.467 GHz, just under the 4.5 GHz floor of the s21_peak row, because the 40 ohm load line leaves the gain flat from about 4.3 to 6.5 GHz, and pa_driver therefore ends SIGNOFF OPEN. With a VCC feed stiffer than the benches' 1 nH and 0.2 ohm, the largest S21 lies below the band, higher than S21 at 5 GHz, at every corner. Budget items stay open with their figures: the least 2 dB step of DET is 23.1 mV against a 25 mV aim, DET at -2 dBm output is 0.141 V at ff_cold against 0.15 V, the rugged drive lies 2.5 to 3.7 dB past the input P1dB rather than 6 dB, the Lcell resonators' DC blocks are not drawn, and bias_ref's new weighting puts the cells outside their window at two crossings of the ranges (17.55 and 11.31 mA on the schematic). With the core's wiring resistance extracted the cells carry 12.55 and 11.85 mA at tt against 14.0 mA, because that extraction joins each wide device terminal at one point; with those links relieved they carry 13.82 and 13.66 mA (doc/notes/rc-review-point-terminals.md). Two items are the sign-off tool's, each with the project's own check in its place. Design failures met on the way and their fixes are kept in doc/notes/, and the review findings with the runs that cover them are in doc/design_review.rst.

@@ -41,7 +41,7 @@ The pins of the IP are listed below. Logic levels are CMOS levels of VDDD.
 |---|---|---|---|
 | RFIN | RF input | 50 ohm, AC coupled | input |
 | RFOUT | RF output | 50 ohm, AC coupled | combined output |
-| DET | analog output | 0.1 to 0.55 V | detector output, falls as the output power rises |
+| DET | analog output | 0.1 to 0.55 V at the four corners of section 4 with nominal matching | detector output, falls as the output power rises |
 | ENA | logic input of pa_ctrl | VDDD | path A enable, registered into en_a |
 | ENB | logic input of pa_ctrl | VDDD | path B enable, registered into en_b |
 | CLK | logic input of pa_ctrl | VDDD | 50 MHz clock |
@@ -52,6 +52,8 @@ The pins of the IP are listed below. Logic levels are CMOS levels of VDDD.
 | VCC | supply | 1.4 to 1.6 V | analog blocks |
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
+
+Over the whole supply and temperature range, and with mismatch, DET reaches beyond 0.1 to 0.55 V. Its off reading lies above 0.55 V at 1.6 V with slow transistors at -40 C or 85 C and with typical transistors at -40 C, and in mismatch samples at tt (section 4). Its reading at -2 dBm output lies under 0.1 V with fast transistors and best-case passives at 85 C and 1.4 V.
 
 ## 3. Enable states
 
@@ -68,7 +70,7 @@ With both paths off the IP draws 0.75 mW from VCC at tt, most of it in bias_ref 
 
 ## 4. Electrical characteristics
 
-The limits are those of the specification, with the project's own rows for the supply, the loops, the settling and the antiphase mode. Stretch and reported rows gate nothing. Every transistor figure comes from ngspice with the kit's models at the named corner: tt is 1.5 V and 27 C, ss_cold 1.4 V and -40 C, ss_hot 1.4 V and 85 C, and ff_cold 1.6 V and -40 C, with the passives at their worst case on the slow corners and their best case on the fast one. VDDD is 1.2, 1.08, 1.08 and 1.32 V. The peak collector voltages are taken at 1.6 V at each corner.
+The limits are those of the specification, with the project's own rows for the supply, the loops, the settling and the antiphase mode. Stretch and reported rows gate nothing. Every transistor figure comes from ngspice with the kit's models at the named corner: tt is 1.5 V and 27 C, ss_cold 1.4 V and -40 C, ss_hot 1.4 V and 85 C, and ff_cold 1.6 V and -40 C, with the passives at their worst case on the slow corners and their best case on the fast one. VDDD is 1.2, 1.08, 1.08 and 1.32 V. VCC is fed from its supply through 1 nH and 0.2 ohm, as through a bond wire. The S21 peak frequencies below are taken with that feed. With a stiffer VCC feed the largest S21 lies below the band, higher than S21 at 5 GHz, at every corner. The peak collector voltages are taken at 1.6 V at each corner.
 
 <!-- tables.py: start -->
 The table below gives every row at the four corners from the whole sign-off run at commit aa37764. Extracted means the drawn core and supply_bypass as extracted, with capacitance, and bias_ref, the detector, input_match and the inductor models as schematics.
@@ -77,10 +79,10 @@ The table below gives every row at the four corners from the whole sign-off run 
 |---|---|---|---|---|---|---|---|
 | S21 at 5 GHz, both paths on (dB) | at least 10 | 17.03 | 16.49 | 15.39 | 18.61 | extracted | sparam |
 | S21 flatness, 4.5 to 5.5 GHz (dB) | at most 1.0 | 0.49 | 0.62 | 0.65 | 0.64 | extracted | sparam |
-| S21 peak frequency, both paths on (GHz) | 4.5 to 5.5 | 4.70 | 4.47 | 4.47 | 4.97 | extracted | sparam |
+| S21 peak frequency, both paths on, 1 nH VCC feed (GHz) | 4.5 to 5.5 | 4.70 | 4.47 | 4.47 | 4.97 | extracted | sparam |
 | S11, 4.5 to 5.5 GHz (dB), stretch | at most -10 | -17.9 | -17.3 | -16.3 | -18.1 | extracted | sparam |
 | output P1dB at 5 GHz (dBm) | at least 5 | 9.94 | 7.91 | 8.04 | 10.89 | extracted | p1db |
-| isolation of the cell-side ports, 4.5 to 5.5 GHz (dB) | at least 10 | 13.44 | 11.94 | 11.91 | 14.86 | extracted | isolation |
+| isolation of the cell-side ports with the biased cells on them, 4.5 to 5.5 GHz (dB) | at least 10 | 13.44 | 11.94 | 11.91 | 14.86 | extracted | isolation |
 | least mu, 0.1 to 20 GHz, both off | above 1 | 1.0009 | 1.0007 | 1.0009 | 1.0009 | extracted | sparam |
 | least mu, 0.1 to 20 GHz, path A | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0008 | extracted | sparam |
 | least mu, 0.1 to 20 GHz, path B | above 1 | 1.0008 | 1.0007 | 1.0009 | 1.0008 | extracted | sparam |
@@ -155,14 +157,14 @@ With TEST high, pa_ctrl steps the paths through off, A, B and both, and repeats.
 
 ### 5.1 Tester procedure
 
-The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET falls as the output power rises, so a working path reads under the off state, and both paths together read under either path alone. The detector has no trim, and its off-state reading (its offset) is subtracted from every other reading.
+The tester checks each path from DET alone, with RFOUT terminated in 50 ohm. DET falls as the output power rises, so a working path reads under the off state, and both paths together read under either path alone. The detector has no trim, and its off-state reading (its offset) is subtracted from every other reading. The tester's DET input must take readings above 0.55 V, because the off reading can lie there (section 2).
 
 1. Apply VCC and VDDD, hold RST_N low, then release it with CLK running at 50 MHz. ENA and ENB may take any level, because the test mode overrides them.
 2. Drive RFIN from a 50 ohm source with a 5 GHz tone at the level that gives -3 dBm at RFOUT with both paths on. This is about -20 dBm available at tt, where S21 is 17.03 dB (sparam bench, commit aa37764), and one path alone then gives about -9 dBm, because a lone cell loses half its power in the isolation resistor. Both levels lie inside the detector's -12 to -2 dBm range.
 3. Raise TEST. After the two-register synchroniser, pa_ctrl enters the off state with STEP at 0, and steps through A, B and both, 320 ns each.
 4. Read DET while SAMPLE is high in each state, and note the state from STEP. SAMPLE comes 300 ns after each enable change, and every enable change settles within 240 ns at every corner.
 5. Subtract the off reading from the readings of A, B and both, and apply the limits of the table below.
-6. Lower TEST. The counters clear, and en_a and en_b follow ENA and ENB again from the next clock edge.
+6. Lower TEST. The counters clear, and en_a and en_b follow ENA and ENB again, from the third rising edge of CLK after TEST falls (40 to 60 ns at 50 MHz).
 
 The pass limits of each state are given below, with the readings of the testmode bench at tt (commit aa37764). The 25 mV margin is the least fall that the detector must give in one 2 dB step.
 
@@ -221,9 +223,9 @@ The items below stay open, each with its figure, and signoff/pending lists them 
 
 | item | figure | state |
 |---|---|---|
-| frequency of the largest S21, 0.1 to 20 GHz | 4.467 GHz at ss_cold and ss_hot | the gain is flat within about 0.8 dB from 4.3 to 6.5 GHz, and at the slow corners its top lies just under the band, while the flatness row holds (doc/notes/gain-peak-at-band-edge.md) |
+| frequency of the largest S21, 0.1 to 20 GHz, VCC through 1 nH and 0.2 ohm | 4.467 GHz at ss_cold and ss_hot | the gain is flat within about 0.8 dB from 4.3 to 6.5 GHz, and at the slow corners its top lies just under the band, while the flatness row holds (doc/notes/gain-peak-at-band-edge.md). With a stiffer VCC feed the largest S21 lies below the band, higher than S21 at 5 GHz, at every corner |
 | least 2 dB step of DET | 23.1 mV at ss_hot, 23.6 mV at ss_cold (aa37764) | under the detector budget's 25 mV, with the slope rows held at 11.5 mV/dB or more |
-| DET at -2 dBm output | 0.141 V at ff_cold (aa37764), 0.119 V and 0.094 V at the crossings (fdc5750, previous core) of ff transistors at 85 C and 1.4 V with wcs and bcs passives | under the 0.15 V of the detector budget, and at the bcs crossing under the 0.1 V floor of the DET range |
+| DET at -2 dBm output | 0.141 V at ff_cold (aa37764). At the crossings of ff transistors at 85 C and 1.4 V, 0.119 V with wcs passives and 0.094 V with bcs passives on the previous core (fdc5750), and lower than 0.094 V with bcs passives on the present core | under the 0.15 V of the detector budget, and at the bcs crossing under 0.1 V, the low end of DET's range at the four corners (section 2) |
 | cell current at the crossings of ss transistors with bcs passives, -40 C and 1.6 V, and of ff transistors with wcs passives, 85 C and 1.4 V | 17.55 mA and 11.31 mA with no RF (dcpower on the schematic at b187e46) | outside the 11.5 to 16.5 mA window, because bias_ref is now weighted for 13.5 mA at ss_cold and rppd alone spreads 1.22 from bcs to wcs |
 | rugged drive past the input P1dB | 3.0 dB at tt and 3.7 dB at ff_cold (aa37764), 2.5 dB at ss_hot (958ffee) | the rugged drive of -3 dBm available was meant to lie 6 dB past the input P1dB, and the 40 ohm load line costs about 6 dB of gain |
 | DC blocks of the Lcell resonators | 2 x 10 pF | cap_cmim beside the inductor models, not drawn and simulated without wire loads |

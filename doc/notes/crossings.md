@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). Where each run was made is given with its table. From commit fe10edf the crossings run every short bench, isolation, antiphase, dcpower, enable_settling and ref_loops included, each listed with the blocks that it covers. Section 2 gives the run on the present circuit, and sections 3 and 4 the runs before the cells' load line and the detector's tap were changed.
+Each block's shortest bench was run once at four crossings outside the signed-off corners, with `make crossings` (design/extra_runs.py, which adds the corners below to a scratch copy of the sign-off configuration under build/extra and calls `signoff sim` for each bench and crossing). Where each run was made is given with its table. From commit fe10edf the crossings run every short bench, isolation, antiphase, dcpower, enable_settling and ref_loops included, each listed with the blocks that it covers. Section 2 gives the latest run, made on the core before its redraw, and sections 3 and 4 the runs before the cells' load line and the detector's tap were changed.
 
 ## 1. Corners
 
@@ -13,7 +13,7 @@ The crossings are listed in the next table. The passive corner moves the cell cu
 | ss_bcs_cold | ss, wcs | bcs, bcs | -40 C | 1.6 V | 1.32 V |
 | ff_wcs_hot | ff, bcs | wcs, wcs | 85 C | 1.4 V | 1.08 V |
 
-## 2. Every short bench on the present circuit
+## 2. Every short bench at fdc5750
 
 Every short bench ran at the four crossings with `make crossings` (two runs side by side) at commit fdc5750, which holds the 40 ohm load line, the divided detector tap and its clamp. The table gives the main figures. Each row that these benches feed is met except the three cases below it.
 
@@ -42,7 +42,7 @@ Every short bench ran at the four crossings with `make crossings` (two runs side
 | | | peak collector at the crossing's VCC (V) | 2.41 | 2.41 | 2.61 | 2.20 |
 | supply_bypass | supply | VCC impedance, in band and peak (ohm) | 1.51, 7.12 | 1.29, 6.72 | 1.52, 7.12 | 1.29, 6.66 |
 
-The s21_peak row misses at ss_cold_high and ff_wcs_hot, where the high cap corner puts the top of the flat gain at 4.467 GHz, as at the slow corners. At ss_bcs_cold the cells carry 16.46 mA with no RF, 0.2 % under the 16.5 mA top of their window, and under the tester's tone the enable_settling bench found cell A at 16.52 mA and refused the run. At ff_hot_low DET at -2 dBm output is 0.094 V, under the 0.1 V floor of the DET range. All three are on the open list, and the detector's level and the current window wait for bias_ref's temperature slope to be set again with the core's next revision.
+The s21_peak row misses at ss_cold_high and ff_wcs_hot, where the high cap corner puts the top of the flat gain at 4.467 GHz, as at the slow corners. At ss_bcs_cold the cells carry 16.46 mA with no RF, 0.2 % under the 16.5 mA top of their window, and under the tester's tone the enable_settling bench found cell A at 16.52 mA and refused the run. At ff_hot_low DET at -2 dBm output is 0.094 V, under 0.1 V, and the redrawn core reads lower there. All three are on the open list, and the detector's level and the current window wait for bias_ref's temperature slope to be set again with the core's next revision.
 
 ## 3. Results on the extracted core
 
