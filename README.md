@@ -53,7 +53,7 @@ The pins of the IP are listed below. ENA and ENB are inputs of pa_ctrl, which dr
 | VDDD | supply | 1.08 to 1.32 V | pa_ctrl and its pin buffers |
 | GND | ground | | common ground |
 
-Over the whole supply and temperature range, and with mismatch, DET reaches beyond 0.1 to 0.55 V. Its off reading lies above 0.55 V at 1.6 V with slow transistors at -40 C or 85 C and with typical transistors at -40 C, and in mismatch samples at tt (datasheet, section 4). Its reading at -2 dBm output lies under 0.1 V with fast transistors and best-case passives at 85 C and 1.4 V.
+Over the whole supply and temperature range, and with mismatch, DET reaches beyond 0.1 to 0.55 V at both ends, as the datasheet's section 2 gives.
 
 The core measures 583.5 by 172.6 um, as `make layout` draws it at aa37764. Half of it is drawn and mirrored about the vertical axis, with Riso, C2 and Cdc on the axis, each mirror's two reference devices beside its own CE pair, and the common bar along the top edge, where the coil, Lfeed and each Lcell land on short TopMetal2 tabs. Every DC strap, via array and pin is sized from the kit's current limits for 16.5 mA a cell raised by 45 % under drive, each mirror's reference devices return to their cell's emitter ground by their own strap, and layout/rules.py solves the drawn metal at DC for the least current-density margin and that strap's offset. design/combiner.py puts the inductance of each drawn lead in the off-core model. supply_bypass measures 298.8 by 226.3 um. The pictures are made by layout/render_png.py (BLOCK=supply_bypass for the bank).
 
